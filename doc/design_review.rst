@@ -146,11 +146,14 @@ resistance check. The figures in this table came from the review's own runs.
        fast_cold current of 4.77 mA would have taken the amplifier to about
        20 mW.
      - high
-     - The rise is measured at M1's own current density, and the sizing repeats
-       until the chosen M1 runs at the density measured. Each corner's current is
-       taken from the written netlist in ngspice.
-     - ``stage1-current-1``, and the report's ``id`` column against the op
-       bench in ``lnasize prove``.
+     - The plain mirror's rise gives only the first estimate. Each corner's
+       current is then taken from the written netlist in ngspice, and the sizing
+       repeats until the stage's worst-case power, measured with the reference
+       at 1.1, lies within 2 % of its target and within its share of the
+       budget.
+     - ``stage1-current-1``, ``stage1-report-2`` (the reported worst-case power
+       against the op bench at every corner) and ``runs-budget-1`` (the same
+       at 40 mW).
    * - 12
      - With the budget divided exactly by the worst corner, power has no room for
        the mirrors' mismatch (sigma about 5 % at fast_cold).
@@ -191,9 +194,11 @@ resistance check. The figures in this table came from the review's own runs.
      - Picking the prediction by the supply voltage alone can compare a run with
        another corner's figure.
      - medium
-     - The noise bench matches supply, temperature and the nominal reference
+     - The sizer predicts each corner at 0.9, 1.0 and 1.1 times the reference
+       current. The noise bench matches supply, temperature and reference
        current, and reads -100 dB when none matches, so the row fails.
-     - ``stage1-corner-1`` and ``stage1-corner-2``.
+     - ``stage1-corner-1`` and ``stage1-corner-4`` (no prediction matches),
+       ``stage1-corner-2`` and ``-3`` (the prediction at 0.9 and 1.1).
    * - 17
      - The spiral check does not see a closed loop of other metal under a spiral,
        coupling between spirals, or terminals swapped at the underpass.

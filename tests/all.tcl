@@ -1,8 +1,3 @@
-# Runs every tests/*.test in its own tclsh, a few at a time, and ends with
-# the line "N passed, N failed". A failing test named in tests/misses is a
-# listed miss: it is printed and does not fail the run. A listed test that
-# passes, or that no file defines, fails the run, so the list stays true.
-
 set here [file dirname [file normalize [info script]]]
 set files [lsort [glob -directory $here *.test]]
 if {[llength $argv]} {
@@ -54,8 +49,11 @@ proc collect {pipe} {
 start
 vwait done
 
+# A failing test named in tests/misses is a listed miss and does not fail
+# the run; a listed test that passes, or that no file defines, does.
 set passed 0
 set failed 0
+set listed 0
 set seen {}
 dict for {path text} $output {
     if {![regexp {Total\s+\d+\s+Passed} $text]} {
@@ -75,6 +73,7 @@ dict for {path text} $output {
             lappend seen $name
             if {[dict exists $misses $name]} {
                 puts "listed miss: $name: [dict get $misses $name]"
+                incr listed
             } else {
                 incr failed
             }
@@ -89,5 +88,5 @@ if {![llength $argv]} {
         }
     }
 }
-puts "$passed passed, $failed failed"
+puts "$passed passed, $failed failed, $listed listed misses"
 exit [expr {$failed > 0}]

@@ -45,4 +45,15 @@ test kit-corners-1 {the corners are the locked specification's} -body {
     }
 } -result {tt slow_hot fast_cold}
 
+test kit-band-2 {a band is matched by its value} -body {
+    lmap text {2.40 2.4e0 2.400} {dict get [lnasize::kit::band $text] name}
+} -result {2.4 2.4 2.4}
+
+test kit-band-3 {a value near a band but not on it, or garbled, is refused} -body {
+    lmap text {2.41 2.4GHz {}} {
+        catch {lnasize::kit::band $text} message
+        set message
+    }
+} -result {{unknown band '2.41': known bands are 2.4 (GHz)} {unknown band '2.4GHz': known bands are 2.4 (GHz)} {unknown band '': known bands are 2.4 (GHz)}}
+
 cleanupTests

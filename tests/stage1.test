@@ -56,7 +56,7 @@ test stage1-zopt-1 {the input network's optimum impedance against a fit of ngspi
 
 test stage1-nf-1 {the predicted NF at tt against the ngspice noise bench} -body {
     set values [lnasize::stage1::bench $kit $design stage1_noise $tt [file join $runs noise]]
-    set predicted [report_value {^  tt +([0-9.]+) }]
+    set predicted [report_value {^  tt +1\.0 +([0-9.]+) }]
     set measured [dict get $values nf_centre_db]
     expr {abs($measured - $predicted) < 0.15 ? "ok" : "measured $measured, predicted $predicted"}
 } -result ok
@@ -65,7 +65,7 @@ foreach {name row} {slow_hot 2 fast_cold 3} {
     test stage1-nf-$row "the predicted NF at $name against the ngspice noise bench, within 0.1 dB" -body {
         set corner [lnasize::kit::corner $kit $name]
         set values [lnasize::stage1::bench $kit $design stage1_noise $corner [file join $runs noise-$name]]
-        set predicted [report_value "^  $name +(\[0-9.\]+) "]
+        set predicted [report_value "^  $name +1\\.0 +(\[0-9.\]+) "]
         set measured [dict get $values nf_centre_db]
         expr {abs($measured - $predicted) < 0.1 ? "ok" : "measured $measured, predicted $predicted"}
     } -result ok
@@ -77,14 +77,23 @@ test stage1-corner-1 {a noise bench run at a temperature that no corner has find
     expr {[dict get $values nf_error_db] > 50}
 } -result 1
 
-test stage1-corner-2 {a noise bench run at a reference current other than nominal fails its row} -body {
-    set values [lnasize::stage1::bench $kit $design stage1_noise $tt [file join $runs noise-scaled] {ibias_scale 1.1}]
+foreach {scale row} {0.9 2 1.1 3} {
+    test stage1-corner-$row "the predicted NF at tt with the reference at $scale against the ngspice noise bench, within 0.1 dB" -body {
+        set values [lnasize::stage1::bench $kit $design stage1_noise $tt [file join $runs noise-$scale] [list ibias_scale $scale]]
+        set predicted [report_value "^  tt +$scale +(\[0-9.\]+) "]
+        set measured [dict get $values nf_centre_db]
+        list [expr {abs($measured - $predicted) < 0.1 ? "ok" : "measured $measured, predicted $predicted"}] [expr {[dict get $values nf_error_db] < 0.1}]
+    } -result {ok 1}
+}
+
+test stage1-corner-4 {a noise bench run at a reference current that no prediction has fails its row} -body {
+    set values [lnasize::stage1::bench $kit $design stage1_noise $tt [file join $runs noise-scaled] {ibias_scale 1.05}]
     expr {[dict get $values nf_error_db] > 50}
 } -result 1
 
 test stage1-s11-1 {the predicted S11 at tt against the ngspice sp bench} -body {
     set values [lnasize::stage1::bench $kit $design stage1_sp $tt [file join $runs sp]]
-    set predicted [report_value {^  tt +[0-9.]+ +([-0-9.]+) }]
+    set predicted [report_value {^  tt +1\.0 +[0-9.]+ +([-0-9.]+) }]
     set measured [dict get $values s11_max_db]
     # compared as reflection magnitudes, which a swapped band edge or a lost match moves
     set gap [expr {abs(10 ** ($measured / 20.0) - 10 ** ($predicted / 20.0))}]
@@ -121,9 +130,9 @@ proc lumped {scale} {
 test stage1-halved-1 {the predicted S11 of the copy with Ls1 halved against ngspice at tt} -body {
     set whole [dict get [lnasize::stage1::bench $kit [lumped 1.0] stage1_sp $tt [file join $runs lumped-whole]] s11_max_db]
     set measured [dict get [lnasize::stage1::bench $kit [lumped 0.5] stage1_sp $tt [file join $runs lumped-halved]] s11_max_db]
-    set predicted [report_value {^  tt +[0-9.]+ +[-0-9.]+ +[-0-9.]+ +[0-9.]+ +[0-9.]+ +([-0-9.]+)$}]
+    set predicted [report_value {^  tt +1\.0 +[0-9.]+ +[-0-9.]+ +[-0-9.]+ +[0-9.]+ +[0-9.]+ +([-0-9.]+)$}]
     # the lumped Ls1 reproduces the drawn one first, then the halved copy is compared
-    set drawn [report_value {^  tt +[0-9.]+ +([-0-9.]+) }]
+    set drawn [report_value {^  tt +1\.0 +[0-9.]+ +([-0-9.]+) }]
     set gaps [lmap {a b} [list $whole $drawn $measured $predicted] {expr {abs(10 ** ($a / 20.0) - 10 ** ($b / 20.0))}}]
     expr {[tcl::mathfunc::max {*}$gaps] < 0.02 ? "ok" : "lumped $whole against $drawn dB, halved $measured against $predicted dB"}
 } -result ok
@@ -137,13 +146,38 @@ test stage1-bias-1 {the bias resistor's noise share against |Zs|^2 / (Rb Rs) at 
 
 test stage1-current-1 {the trimmed mirror sets the stage current at tt} -body {
     set values [lnasize::stage1::bench $kit $design stage1_op $tt [file join $runs op]]
-    set target [report_value {stage 1 ([0-9.]+) mA}]
-    set measured [expr {[dict get $values current_ma] - 0.1}]
+    set target [report_value {M1 ([0-9.]+) mA at tt}]
+    set measured [expr {[dict get $values supply_ma] - 0.1}]
     expr {abs($measured / $target - 1) < 0.03 ? "ok" : "measured $measured mA, target $target mA"}
 } -result ok
 
 test stage1-read-1 {a design that was never sized stops the proof with a clear message} -body {
     lnasize::stage1::bench $kit [file join $runs nothing] stage1_op $tt [file join $runs nothing-op]
 } -returnCodes error -match glob -result {cannot read *lna_sky130_stage1.spice: run lnasize size first}
+
+test stage1-report-1 {the report marks the chosen point of the scan and says which NF is which} -body {
+    set text [lnasize::stage1::read_file [file join $design stage1_report.txt]]
+    set marked [regexp -all -inline -line {^\* +(\d+) +(\d+) } $text]
+    regexp -line {W1 [0-9.]+ um in (\d+) fingers} $text -> fingers
+    regexp -line {Cex1 ([0-9.]+) fF} $text -> cex1
+    list [expr {[llength $marked] / 3}] [expr {[lindex $marked 1] == $fingers}] [expr {abs([lindex $marked 2] - $cex1) < 1}] \
+        [regexp -line {^Scan .*NF is the cascade's} $text] [regexp -line {^Prediction of the stage alone} $text]
+} -result {1 1 1 1 1}
+
+test stage1-report-2 {the report's worst-case power against the op bench at every corner, and within the stage's share} -body {
+    set most 0.0
+    foreach corner [dict get $kit corners] {
+        set values [lnasize::stage1::bench $kit $design stage1_op $corner [file join $runs power-[dict get $corner name]] {ibias_scale 1.1}]
+        if {[dict get $values power_mw] > $most} {
+            set most [dict get $values power_mw]
+            set drawing [dict get $corner name]
+        }
+    }
+    set reported [report_value {worst-case power ([0-9.]+) mW}]
+    set place [report_value {worst-case power [0-9.]+ mW at (\w+)}]
+    set share [report_value {stage's share of ([0-9.]+) mW}]
+    list [expr {abs($reported / $most - 1) < 0.002 ? "ok" : "reported $reported, measured $most"}] [expr {$place eq $drawing}] \
+        [expr {$most <= $share}] [expr {abs($share - 0.519 * 12) < 1e-3}]
+} -result {ok 1 1 1}
 
 cleanupTests

@@ -9,10 +9,19 @@ proc lnasize::kit::known {} {
     }
 }
 
-proc lnasize::kit::band {name} {
+# A band is named by its value in GHz, so 2.40 names the 2.4 band.
+proc lnasize::kit::band {text} {
     variable bands
-    if {![dict exists $bands $name]} {
-        error "unknown band '$name': known bands are [join [dict keys $bands] {, }] (GHz)"
+    set name ""
+    if {[regexp "^$lnasize::spice::number\$" $text]} {
+        foreach known [dict keys $bands] {
+            if {abs($text - $known) < 1e-9} {
+                set name $known
+            }
+        }
+    }
+    if {$name eq ""} {
+        error "unknown band '$text': known bands are [join [dict keys $bands] {, }] (GHz)"
     }
     lassign [dict get $bands $name] low high
     dict create name $name low $low high $high centre [expr {($low + $high) / 2.0}]

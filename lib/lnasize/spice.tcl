@@ -1,5 +1,6 @@
 namespace eval lnasize::spice {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable started 0
     variable failures {(?i)^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such command|not a valid .* line|^undefined parameter|unable to open|too (few|many) parameters for subcircuit|singular matrix|gmin stepping failed|source stepping failed|no convergence}
 }
 
@@ -74,6 +75,8 @@ proc lnasize::spice::for_ngspice {kit text} {
 proc lnasize::spice::run {folder deck {extra {}}} {
     variable failures
     variable number
+    variable started
+    incr started
     file mkdir $folder
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10"
@@ -126,4 +129,11 @@ proc lnasize::spice::value {values name folder} {
         error "ngspice in $folder did not print $name"
     }
     dict get $values $name
+}
+
+# A step of a long command, announced on stderr with the ngspice runs that
+# it will start.
+proc lnasize::spice::step {text runs} {
+    puts stderr "lnasize: $text, $runs ngspice [expr {$runs == 1 ? {run} : {runs}}]"
+    flush stderr
 }

@@ -13,6 +13,15 @@ namespace eval lnasize::stage1 {
     variable reference 100e-6
     # share of the budget kept for the mirrors' mismatch (design review 12)
     variable reserve 0.92
+    # widest finger of the mirror device
+    variable mirror_finger 4.9e-6
+    # current density in A/m (uA/um) of the mirror whose rise gives the
+    # first estimate of the stage current
+    variable estimate 6.0
+    # budget range in mW for each kit and band, from the study in doc/lnasize.rst
+    variable workable {{sky130 2.4} {5 55}}
+    # the reference currents of the locked rows, and nominal
+    variable scales {0.9 1.0 1.1}
     # the supply wire's resonance is damped by a MIM in series with a poly
     # resistor, and Ld1 is fed through its own RC (design review 9 and 15)
     variable damping 80e-12
@@ -249,50 +258,6 @@ proc lnasize::stage1::bench {kit design_folder bench corner folder {parameters {
     lnasize::spice::run $folder "$text.end\n"
 }
 
-proc lnasize::stage1::prove {kit band design_folder runs corners} {
-    set lines [list "Input stage in ngspice ([dict get $kit name], [dict get $band name] GHz band)" ""]
-    set rows {
-        stage1_sp s11_max_db {max -10} dB
-        stage1_sp s21_min_db {} dB
-        stage1_sp s22_max_db {} dB
-        stage1_sp mu_min {} ""
-        stage1_noise nf_max_db {} dB
-        stage1_noise nf_centre_db {} dB
-        stage1_noise nf_error_db {max 0.5} dB
-        stage1_op power_mw {} mW
-        stage1_op current_ma {} mA
-    }
-    lappend lines [format "%-10s %-8s %-14s %10s  %s" corner reference figure value limit]
-    set failed 0
-    foreach name $corners {
-        set corner [lnasize::kit::corner $kit $name]
-        foreach scale {0.9 1.0 1.1} {
-            set results [dict create]
-            foreach bench {stage1_sp stage1_noise stage1_op} {
-                set folder [file join $runs proof $name-$scale $bench]
-                dict set results $bench [bench $kit $design_folder $bench $corner $folder [list ibias_scale $scale]]
-            }
-            foreach {bench figure limit unit} $rows {
-                set value [lnasize::spice::value [dict get $results $bench] $figure [file join $runs proof $name-$scale $bench]]
-                set verdict ""
-                if {$figure eq "nf_error_db" && $scale != 1.0} {
-                    set verdict "(the prediction is for the nominal reference only)"
-                } elseif {[llength $limit]} {
-                    lassign $limit sense bound
-                    set met [expr {$sense eq "max" ? $value <= $bound : $value >= $bound}]
-                    set verdict "$sense $bound [expr {$met ? {met} : {MISSED}}]"
-                    if {!$met} {
-                        incr failed
-                    }
-                }
-                lappend lines [format "%-10s %-8s %-14s %10.3f  %s" $name $scale $figure $value "$unit $verdict"]
-            }
-        }
-    }
-    lappend lines "" "[expr {$failed ? "$failed limits missed" : "every limit met"}]"
-    join $lines \n
-}
-
 proc lnasize::stage1::kelvin {corner} {
     expr {[dict get $corner temp] + 273.15}
 }
@@ -385,34 +350,129 @@ proc lnasize::stage1::band_points {band} {
     lmap k {0 1 2 3 4 5 6 7 8 9 10} {expr {$low + ($high - $low) * $k / 10.0}}
 }
 
-proc lnasize::stage1::size {kit band budget folder} {
-    variable finger
-    # The mirror's rise with drain voltage depends on the current density,
-    # so the current and the scan are repeated until the chosen M1 runs at
-    # the density that the rise was measured at.
-    set density 6.0
-    for {set pass 0} {$pass < 4} {incr pass} {
-        set result [point $kit $band $budget $folder $density]
-        set chosen [expr {[dict get $result current] / ([dict get $result fingers] * $finger)}]
-        if {abs($chosen / $density - 1) < 0.05} break
-        set density $chosen
+# The budget range in mW over which the sizer works for each kit and band,
+# from the study in doc/lnasize.rst, and what fails past each end.
+proc lnasize::stage1::workable {kit band budget} {
+    variable workable
+    set key [list [dict get $kit name] [dict get $band name]]
+    if {![dict exists $workable $key]} {
+        error "the sizer has no workable budget range for kit [lindex $key 0] at [lindex $key 1] GHz"
     }
-    if {abs($chosen / $density - 1) >= 0.05} {
-        error "the current density of M1 did not settle in 4 passes"
+    lassign [dict get $workable $key] low high
+    set range "the workable range for kit [lindex $key 0] at [lindex $key 1] GHz is $low to $high mW"
+    if {$budget < $low} {
+        error "a budget of [format %g $budget] mW is too small: $range, and under it the stage's gain falls below 0 dB at some corner before its input match is lost"
     }
-    dict set result density $density
-    return $result
+    if {$budget > $high} {
+        error "a budget of [format %g $budget] mW is too large: $range, and over it no met5 spiral resonates high enough for the scan"
+    }
 }
 
-# One pass of the sizing at a current density of M1 (A/m): the current
-# from the budget, the scan, and the real spirals.
-proc lnasize::stage1::point {kit band budget folder density} {
+# The stage sized, written into folder and predicted. The stage current is
+# first estimated from a plain mirror's rise with drain voltage, then taken
+# from the written netlist in ngspice until the stage's worst-case power
+# lands on its share of the budget less the mismatch reserve.
+proc lnasize::stage1::size {kit band budget folder runs} {
+    variable share
+    variable reserve
+    variable finger
+    variable estimate
+    variable fingers
+    set corners [dict get $kit corners]
+    set limit [expr {$share * $budget}]
+    set target [expr {$reserve * $limit}]
+
+    lnasize::spice::step "mirror rise at [llength $corners] corners, a first estimate of the stage current" [llength $corners]
+    set rises [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set rises $name [lnasize::device::mirror $kit $corner [file join $runs mirror $name] [expr {$estimate * $finger}] 24 $finger]
+    }
+    set ratios [dict map {name rise} $rises {expr {$rise / [dict get $rises tt]}}]
+    set draw 0.0
+    foreach corner $corners {
+        set draw [expr {max($draw, [dict get $corner vdd] * 1.1 * [dict get $ratios [dict get $corner name]])}]
+    }
+    set current [expr {$target / $draw}]
+
+    # The chosen point and the mirror's rise can change from pass to pass, so
+    # the current is kept between the passes that drew too little and too
+    # much, and a pass that misses the target by over 2 % is kept if it is
+    # the closest within the share.
+    set passes 5
+    set low 0.0
+    set high {}
+    set kept {}
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set pass_runs [file join $runs pass-$pass]
+        set design [point $kit $band $current $ratios $pass_runs $pass]
+        dict set design rises $rises
+        set design [netlist $kit $band $design $folder $pass_runs $pass]
+        set design [measure $kit $design $folder [file join $pass_runs draws] $pass]
+        dict set design passes $pass
+        set worst [dict get $design worst]
+        if {$worst <= $limit && (![llength $kept] || abs($worst / $target - 1) < abs([dict get $kept worst] / $target - 1))} {
+            set kept $design
+        }
+        if {abs($worst / $target - 1) < 0.02} break
+        if {$worst < $target} {
+            set low [expr {max($low, $current)}]
+        } else {
+            set high [expr {[llength $high] ? min($high, $current) : $current}]
+        }
+        # the reference current's own power does not follow the stage's
+        set reference [dict get $design draws [dict get $design drawing] reference]
+        set next [expr {$current * ($target - $reference) / ($worst - $reference)}]
+        if {$low > 0 && [llength $high] && ($next <= $low || $next >= $high)} {
+            set next [expr {sqrt($low * $high)}]
+        }
+        set current $next
+        set ratios [dict get $design ratios]
+    }
+    if {![llength $kept]} {
+        error "no sizing pass kept the stage within its share of [format %.3f [expr {$limit * 1e3}]] mW: the last drew [format %.3f [expr {$worst * 1e3}]] mW at [dict get $design drawing]"
+    }
+    if {[dict get $kept passes] != [dict get $design passes]} {
+        set pass [dict get $kept passes]
+        set design [netlist $kit $band $kept $folder [file join $runs rewrite] $pass]
+        set design [measure $kit $design $folder [file join $runs rewrite draws] $pass]
+        if {[dict get $design worst] > $limit} {
+            error "pass $pass's design, written again, draws [format %.3f [expr {[dict get $design worst] * 1e3}]] mW, over the stage's share of [format %.3f [expr {$limit * 1e3}]] mW"
+        }
+    }
+    dict set design target $target
+    dict set design limit $limit
+    dict set design budget $budget
+    predict $kit $band $design $folder $runs
+}
+
+# The written netlist's draws at every corner into the design: the worst
+# power, the corner that draws it, and M1's current at each corner over tt's.
+proc lnasize::stage1::measure {kit design folder runs pass} {
+    set corners [dict get $kit corners]
+    lnasize::spice::step "pass $pass: power at 1.1 times the reference and M1's current at each corner" [expr {2 * [llength $corners]}]
+    set draws [draws $kit $folder $runs]
+    set worst 0.0
+    dict for {name values} $draws {
+        if {[dict get $values power] > $worst} {
+            set worst [dict get $values power]
+            set drawing $name
+        }
+    }
+    dict set design draws $draws
+    dict set design worst $worst
+    dict set design drawing $drawing
+    dict set design ratios [dict map {name values} $draws {expr {[dict get $values id] / [dict get $draws tt id]}}]
+}
+
+# The sizing at a stage current of M1 at tt (A), with the current at each
+# corner given as ratios to tt: candidates, the scan and the real spirals.
+proc lnasize::stage1::point {kit band current ratios folder pass} {
     variable share
     variable finger
     variable fingers
     variable extra
     variable reference
-    variable reserve
     variable input_block
     variable bias_resistance
     variable tank_bypass
@@ -425,32 +485,15 @@ proc lnasize::stage1::point {kit band budget folder density} {
     set tt [lnasize::kit::corner $kit tt]
     set hot [lnasize::kit::corner $kit slow_hot]
     set names [lmap corner $corners {dict get $corner name}]
-    set folder [file join $folder [format density-%.3f $density]]
-
-    # current from the budget at the corner that draws the most
-    set rises [dict create]
-    foreach corner $corners {
-        set name [dict get $corner name]
-        dict set rises $name [lnasize::device::mirror $kit $corner [file join $folder mirror $name] [expr {$density * $finger}] 24 $finger]
-    }
-    set worst 0.0
-    foreach corner $corners {
-        set name [dict get $corner name]
-        set draw [expr {[dict get $corner vdd] * 1.1 * [dict get $rises $name] / [dict get $rises tt]}]
-        if {$draw > $worst} {
-            set worst $draw
-            set drawing $name
-        }
-    }
-    set total [expr {$reserve * $budget / $worst}]
-    set current [expr {$total * $share}]
+    lnasize::spice::step "pass $pass: M1 candidates at [format %.3f [expr {$current * 1e3}]] mA, their bias and admittances at each corner and their noise at slow_hot" \
+        [expr {[llength $corners] * ([llength $fingers] + 1) + 3 * [llength $fingers]}]
 
     # candidates at each corner: bias, admittances, and noise at slow_hot
     set data [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
         set vdd [dict get $corner vdd]
-        set id [expr {$current * [dict get $rises $name] / [dict get $rises tt]}]
+        set id [expr {$current * [dict get $ratios $name]}]
         set devices {}
         foreach count $fingers {
             set vgs [lnasize::device::bias $kit $corner [file join $folder bias $name-$count] $count $finger $id $vdd]
@@ -511,14 +554,16 @@ proc lnasize::stage1::point {kit band budget folder density} {
             set s11 [tcl::mathfunc::max {*}[lmap name $names {dict get $figures $name s11_db}]]
             lappend scan [list $count $cex [format "NF %.2f dB at slow_hot (stage %.2f dB, gain %.1f dB), S11 %.1f dB worst, Lg1 %.2f nH, Ls1 %.3f nH" \
                 $nf [dict get $figures slow_hot nf_db] [dict get $figures slow_hot s21_db] $s11 [expr {[dict get $design lg1_target] * 1e9}] [expr {[dict get $design ls1_target] * 1e9}]]]
-            if {$s11 > -12.0} continue
+            # a match made by the spirals' loss alone leaves the stage no gain
+            set least [tcl::mathfunc::min {*}[lmap name $names {dict get $figures $name s21_db}]]
+            if {$s11 > -12.0 || $least < 0.0} continue
             if {![llength $best] || $nf < [lindex $best 0]} {
                 set best [list $nf $count $cex $design]
             }
         }
     }
     if {![llength $best]} {
-        error "no point of the scan matches the input to -12 dB at every corner:\n[join [lmap row $scan {join $row " "}] \n]"
+        error "no point of the scan matches the input to -12 dB with gain at every corner:\n[join [lmap row $scan {join $row " "}] \n]"
     }
     lassign $best - count cex design
 
@@ -547,12 +592,30 @@ proc lnasize::stage1::point {kit band budget folder density} {
     dict set design geometries $geometries
     dict set design fingers $count
     dict set design current $current
-    dict set design total $total
-    dict set design rises $rises
-    dict set design drawing $drawing
+    dict set design total [expr {$current / $share}]
+    dict set design chosen [list $count $cex]
     dict set design scan $scan
     dict set design quality $quality
     return $design
+}
+
+# The mirror device of total width w, its fingers under the kit model's bin
+# edge at 5 um so that a trim never moves it into another bin.
+proc lnasize::stage1::mirror {kit w} {
+    variable mirror_finger
+    set count [expr {max(1, int(ceil($w / $mirror_finger - 1e-9)))}]
+    transistor $kit $count [grid [expr {$w / $count}]]
+}
+
+# The sizes of an nMOS, with the copies that its device line is written as
+# when there is more than one, so that the layout draws them alike.
+proc lnasize::stage1::transistor {kit fingers width} {
+    set result [dict create fingers $fingers width $width l [lnasize::kit::get $kit nmos.length]]
+    set copies [lnasize::device::copies $fingers $width]
+    if {$copies > 1} {
+        dict set result copies $copies
+    }
+    return $result
 }
 
 proc lnasize::stage1::sizes {kit design} {
@@ -565,10 +628,9 @@ proc lnasize::stage1::sizes {kit design} {
     variable feed_resistance
     dict with design {}
     set mirror [expr {$fingers * $finger * $reference * [dict get $rises tt] / $current}]
-    set count [expr {max(1, round($mirror / $finger))}]
     dict create \
-        m1 [dict create fingers $fingers width $finger l [lnasize::kit::get $kit nmos.length]] \
-        mirror [dict create fingers $count width [grid [expr {$mirror / $count}]] l [lnasize::kit::get $kit nmos.length]] \
+        m1 [transistor $kit $fingers $finger] \
+        mirror [mirror $kit $mirror] \
         input_block [mim $kit $input_block] \
         cex1 [mim $kit $cex1] \
         output_block [mim $kit $output_block] \
@@ -584,18 +646,19 @@ proc lnasize::stage1::sizes {kit design} {
         }]]
 }
 
-# The drawn design at one corner: the bias that the written netlist takes
-# in ngspice, the device there, the spirals as drawn and the MIMs as sized.
-proc lnasize::stage1::corner_design {kit design sizes corner folder runs} {
+# The drawn design at one corner and reference current: the bias that the
+# written netlist takes in ngspice, the device there, the spirals as drawn
+# and the MIMs as sized.
+proc lnasize::stage1::corner_design {kit design sizes corner scale folder runs} {
     variable finger
     set f [dict get $design f]
-    set name [dict get $corner name]
-    set bias [operating $kit $folder $corner [file join $runs prediction $name op]]
+    set name [dict get $corner name]-$scale
+    set bias [operating $kit $folder $corner [file join $runs $name op] $scale]
     set vgs [dict get $bias vgs]
     set vds [dict get $bias vds]
     set count [dict get $sizes m1 fingers]
-    set entry [lindex [admittances $kit $corner [file join $runs prediction $name admittance] [list [list $count $finger $vgs]] $vds $f] 0]
-    set noise [lnasize::device::noise $kit $corner [file join $runs prediction $name noise] $count $finger $vgs $vds $f]
+    set entry [lindex [admittances $kit $corner [file join $runs $name admittance] [list [list $count $finger $vgs]] $vds $f] 0]
+    set noise [lnasize::device::noise $kit $corner [file join $runs $name noise] $count $finger $vgs $vds $f]
     set data [dict create y [dict get $entry y] noise $noise kelvin [kelvin $corner] vgs $vgs id [dict get $bias id]]
     set drawn $design
     foreach part {lg1 ls1 ld1} {
@@ -607,80 +670,122 @@ proc lnasize::stage1::corner_design {kit design sizes corner folder runs} {
     list $drawn $data
 }
 
-# The operating point of M1 in the written netlist, for the prediction.
-proc lnasize::stage1::operating {kit design_folder corner folder} {
+# The operating point of M1 in the written netlist.
+proc lnasize::stage1::operating {kit design_folder corner folder {scale 1}} {
     set deck [join [list "* operating point of M1 at [dict get $corner name]" [cell $kit $design_folder $corner] \
-        [lnasize::writer::supplies lna_sky130_stage1] "Rin in 0 50" "Rout out 0 50" \
+        [lnasize::writer::supplies lna_sky130_stage1] ".param ibias_scale=$scale" "Rin in 0 50" "Rout out 0 50" \
         ".control" "op" "let vgs = v(xdut.gate) - v(xdut.source)" "let vds = v(xdut.drain) - v(xdut.source)" \
-        "let id = -i(Vsupply) - 100u" "print vgs vds id" ".endc" ".end"] \n]
+        "let id = -i(Vsupply) - 100u*$scale" "print vgs vds id" ".endc" ".end"] \n]
     set values [lnasize::spice::run $folder $deck]
     dict map {key value} $values {set value}
 }
 
-proc lnasize::stage1::write {kit band design folder runs} {
+# What the written netlist draws at each corner: its power with the
+# reference at 1.1 times nominal, the reference's own share of it, and M1's
+# current at the nominal reference (W and A).
+proc lnasize::stage1::draws {kit folder runs} {
+    set result [dict create]
+    foreach corner [dict get $kit corners] {
+        set name [dict get $corner name]
+        set op [bench $kit $folder stage1_op $corner [file join $runs $name-1.1] {ibias_scale 1.1}]
+        set power [expr {[lnasize::spice::value $op power_mw $runs] * 1e-3}]
+        set bias [operating $kit $folder $corner [file join $runs $name-1.0]]
+        set reference [expr {[dict get $corner vdd] * 110e-6}]
+        dict set result $name [dict create power $power reference $reference id [dict get $bias id]]
+    }
+    return $result
+}
+
+proc lnasize::stage1::save {folder name text} {
+    set handle [open [file join $folder $name] w]
+    puts $handle $text
+    close $handle
+}
+
+# The schematic, the benches but the noise bench, and the sizes file, with
+# the mirror device trimmed on the written netlist until M1 draws the stage
+# current at tt within 0.5 %.
+proc lnasize::stage1::netlist {kit band design folder runs pass} {
     set f [dict get $band centre]
     dict set design f $f
     set sizes [sizes $kit $design]
     set cell lna_sky130_stage1
-    # the mirror device is trimmed once on the written netlist at tt
-    for {set round 0} {$round < 2} {incr round} {
-        set files [dict create \
-            $cell.spice [lnasize::writer::stage1 $kit $sizes] \
-            stage1_sp.sp [lnasize::writer::sp_bench $cell $band] \
-            stage1_op.sp [lnasize::writer::op_bench $cell] \
-            stage1_supply.sp [lnasize::writer::supply_sp_bench $cell $band] \
-            stage1_supply_noise.sp [lnasize::writer::supply_noise_bench $cell $band] \
-            stage1_supply_tran.sp [lnasize::writer::supply_tran_bench $cell]]
-        dict for {name text} $files {
-            set handle [open [file join $folder $name] w]
-            puts $handle $text
-            close $handle
-        }
-        if {$round == 1} break
-        set bias [operating $kit $folder [lnasize::kit::corner $kit tt] [file join $runs trim]]
-        dict set sizes mirror width [grid [expr {[dict get $sizes mirror width] * [dict get $bias id] / [dict get $design current]}]]
+    set target [dict get $design current]
+    set rounds 6
+    for {set round 1} {$round <= $rounds} {incr round} {
+        save $folder $cell.spice [lnasize::writer::stage1 $kit $sizes]
+        lnasize::spice::step "pass $pass: trimming the mirror at tt, round $round" 1
+        set bias [operating $kit $folder [lnasize::kit::corner $kit tt] [file join $runs trim-$round]]
+        set id [dict get $bias id]
+        if {abs($id / $target - 1) < 0.005} break
+        set total [expr {[dict get $sizes mirror fingers] * [dict get $sizes mirror width] * $id / $target}]
+        dict set sizes mirror [mirror $kit $total]
     }
+    if {$round > $rounds} {
+        error "the mirror trim left M1 at [format %.4g [expr {$id * 1e3}]] mA at tt, not within 0.5 % of [format %.4g [expr {$target * 1e3}]] mA, in $rounds rounds"
+    }
+    save $folder stage1_sp.sp [lnasize::writer::sp_bench $cell $band]
+    save $folder stage1_op.sp [lnasize::writer::op_bench $cell]
+    save $folder stage1_supply.sp [lnasize::writer::supply_sp_bench $cell $band]
+    save $folder stage1_supply_noise.sp [lnasize::writer::supply_noise_bench $cell $band]
+    save $folder stage1_supply_tran.sp [lnasize::writer::supply_tran_bench $cell]
+    set lines [list "# generated by lnasize size; do not edit"]
+    dict for {key value} $sizes {
+        lappend lines [list $key [dict map {k v} $value {expr {[string is integer $v] ? $v : [format %.6g $v]}}]]
+    }
+    save $folder stage1_sizes.tcl [join $lines \n]
+    dict set design sizes $sizes
+    return $design
+}
+
+# The prediction at each corner and reference current, from M1's operating
+# point in the written netlist, and the noise bench that carries it.
+proc lnasize::stage1::predict {kit band design folder runs} {
+    variable scales
+    set f [dict get $design f]
+    set sizes [dict get $design sizes]
+    set corners [dict get $kit corners]
+    lnasize::spice::step "prediction at [llength $corners] corners and [llength $scales] reference currents" [expr {5 * [llength $corners] * [llength $scales]}]
     set predictions [dict create]
-    foreach corner [dict get $kit corners] {
+    foreach corner $corners {
         set name [dict get $corner name]
-        lassign [corner_design $kit $design $sizes $corner $folder $runs] drawn data
-        set centre [evaluate $drawn $data $f]
-        set worst -1e9
-        set least 1e9
-        foreach point [band_points $band] {
-            set figures [evaluate $drawn $data $point]
-            set worst [expr {max($worst, [dict get $figures s11_db])}]
-            set least [expr {min($least, [dict get $figures s21_db])}]
-        }
-        set halved $drawn
-        dict set halved ls1 L [expr {[dict get $drawn ls1 L] / 2.0}]
-        set fault -1e9
-        foreach point [band_points $band] {
-            set fault [expr {max($fault, [dict get [evaluate $halved $data $point] s11_db])}]
-        }
-        dict set predictions $name [dict create nf_db [dict get $centre nf_db] s11_db $worst s21_db $least \
-            shares [dict get $centre shares] halved_s11_db $fault vgs [dict get $data vgs] id [dict get $data id]]
-        if {$name eq "tt"} {
-            set points {}
-            foreach zs {{50 0} {30 20} {80 -30} {40 -40} {70 40} {25 -10}} {
-                set factor [dict get [lnasize::noise::analyse [circuit $drawn $data] $f in out $zs] factor]
-                lassign [inverse $zs] gs bs
-                lappend points [list $gs $bs $factor]
+        foreach scale $scales {
+            lassign [corner_design $kit $design $sizes $corner $scale $folder [file join $runs prediction]] drawn data
+            set centre [evaluate $drawn $data $f]
+            set worst -1e9
+            set least 1e9
+            foreach point [band_points $band] {
+                set figures [evaluate $drawn $data $point]
+                set worst [expr {max($worst, [dict get $figures s11_db])}]
+                set least [expr {min($least, [dict get $figures s21_db])}]
             }
-            dict set design network [lnasize::noise::fit $points]
+            set values [dict create nf_db [dict get $centre nf_db] s11_db $worst s21_db $least \
+                shares [dict get $centre shares] vgs [dict get $data vgs] id [dict get $data id]]
+            if {$scale == 1.0} {
+                set halved $drawn
+                dict set halved ls1 L [expr {[dict get $drawn ls1 L] / 2.0}]
+                set fault -1e9
+                foreach point [band_points $band] {
+                    set fault [expr {max($fault, [dict get [evaluate $halved $data $point] s11_db])}]
+                }
+                dict set values halved_s11_db $fault
+            }
+            if {$name eq "tt" && $scale == 1.0} {
+                set points {}
+                foreach zs {{50 0} {30 20} {80 -30} {40 -40} {70 40} {25 -10}} {
+                    set factor [dict get [lnasize::noise::analyse [circuit $drawn $data] $f in out $zs] factor]
+                    lassign [inverse $zs] gs bs
+                    lappend points [list $gs $bs $factor]
+                }
+                dict set design network [lnasize::noise::fit $points]
+            }
+            dict set predictions $name $scale $values
         }
     }
     dict set design predictions $predictions
-    dict set design sizes $sizes
-    set rounded [dict map {name values} $predictions {format %.3f [dict get $values nf_db]}]
-    set handle [open [file join $folder stage1_noise.sp] w]
-    puts $handle [lnasize::writer::noise_bench $cell $band $rounded [dict get $kit corners]]
-    close $handle
-    set handle [open [file join $folder stage1_sizes.tcl] w]
-    puts $handle "# generated by lnasize size; do not edit"
-    dict for {key value} $sizes {
-        puts $handle [list $key [dict map {k v} $value {expr {[string is integer $v] ? $v : [format %.6g $v]}}]]
-    }
-    close $handle
+    set rounded [dict map {name values} $predictions {
+        dict map {scale figures} $values {format %.3f [dict get $figures nf_db]}
+    }]
+    save $folder stage1_noise.sp [lnasize::writer::noise_bench lna_sky130_stage1 $band $rounded $corners]
     return $design
 }

@@ -1,0 +1,5 @@
+[[spec]]
+name = "stage1_s11"
+figure = "s11_max_db"
+max = -10
+cell = "lna_sky130_stage1"

@@ -1,0 +1,5 @@
+[[spec]]
+name = "stage1_s11"
+figure = "stage1_sp.s11_max_db"
+max = "-10 dB"
+cell = "lna_sky130_stage1"

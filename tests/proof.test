@@ -1,0 +1,88 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set kit [lnasize::kit::load sky130]
+set band [lnasize::kit::band 2.4]
+set cases [file join $::home tests cases proof]
+set design [file join $::home designs sky130_2.4]
+set runs [file join $::scratch proof]
+file delete -force $runs
+
+proc rows_of {name} {
+    lnasize::proof::rows [file join $::cases $name] lna_sky130_stage1
+}
+
+test proof-rows-1 {the stage's rows are read from the project's signoff configuration} -body {
+    lmap row [lnasize::proof::rows [file join $::home signoff lna_sky130.toml] lna_sky130_stage1] {
+        list [dict get $row name] [dict get $row bench] [dict get $row stretch]
+    }
+} -result {{stage1_s11 stage1_sp false} {stage1_nf_prediction stage1_noise false} {stage1_nf stage1_noise true} {stage1_nf_centre stage1_noise true} {stage1_gain stage1_sp true} {stage1_power stage1_op true} {stage1_supply_s11 stage1_supply false} {stage1_supply_mu stage1_supply false} {stage1_supply_gain stage1_supply false} {stage1_supply_nf stage1_supply_noise false} {stage1_ringing stage1_supply_tran false}}
+
+test proof-rows-2 {a line that does not parse stops the proof with its line number} -body {
+    rows_of garbled.toml
+} -returnCodes error -match glob -result {*garbled.toml line 6: cannot read the value *ibias_scale*}
+
+test proof-rows-3 {an unknown key stops the proof} -body {
+    rows_of unknown_key.toml
+} -returnCodes error -match glob -result {*unknown_key.toml line 6: unknown key 'limit'}
+
+test proof-rows-4 {a row with neither min nor max stops the proof} -body {
+    rows_of no_limit.toml
+} -returnCodes error -match glob -result {*no_limit.toml line 1: row stage1_s11 has neither min nor max}
+
+test proof-rows-5 {a figure that names no bench stops the proof} -body {
+    rows_of bad_figure.toml
+} -returnCodes error -match glob -result {*: figure 's11_max_db' is not BENCH.NAME}
+
+test proof-rows-6 {a limit that is not a number stops the proof} -body {
+    rows_of bad_number.toml
+} -returnCodes error -match glob -result {*: max of row stage1_s11 is not a number}
+
+test proof-rows-7 {a configuration without a row for the cell stops the proof} -body {
+    rows_of other_cell.toml
+} -returnCodes error -match glob -result {*other_cell.toml has no row for cell lna_sky130_stage1}
+
+test proof-rows-8 {a missing configuration stops the proof} -body {
+    rows_of nothing.toml
+} -returnCodes error -match glob -result {cannot read the stage's rows: *nothing.toml is missing}
+
+set maximum [dict create name s11 max -10 stretch false]
+set minimum [dict create name gain min 0 stretch false]
+set stretch [dict create name nf max 4 stretch true]
+
+test proof-judge-1 {a figure just over a max misses and one just under meets} -body {
+    list [lnasize::proof::judge $maximum -9.999] [lnasize::proof::judge $maximum -10.001] [lnasize::proof::judge $maximum -10]
+} -result {MISSED met met}
+
+test proof-judge-2 {a figure just under a min misses and one just over meets} -body {
+    list [lnasize::proof::judge $minimum -0.001] [lnasize::proof::judge $minimum 0.001] [lnasize::proof::judge $minimum 0]
+} -result {MISSED met met}
+
+test proof-judge-3 {a stretch row that misses is printed as such} -body {
+    list [lnasize::proof::judge $stretch 4.001] [lnasize::proof::judge $stretch 3.999]
+} -result {{missed (stretch)} met}
+
+test proof-judge-4 {a value that is not a number fails} -body {
+    lnasize::proof::judge $maximum nan
+} -returnCodes error -result {row s11: 'nan' is not a number}
+
+test proof-points-1 {a row is judged at every reference current and every other at value} -body {
+    lnasize::proof::points [dict create at {ibias_scale {0.9 1.1} supply_inductance {0.2n 1n}}] {0.9 1.0 1.1}
+} -result {{ibias_scale 0.9 supply_inductance 0.2n} {ibias_scale 0.9 supply_inductance 1n} {ibias_scale 1.0 supply_inductance 0.2n} {ibias_scale 1.0 supply_inductance 1n} {ibias_scale 1.1 supply_inductance 0.2n} {ibias_scale 1.1 supply_inductance 1n}}
+
+test proof-prove-1 {a binding row that misses is counted, a stretch row that misses is printed, and the rest meet} -body {
+    set verdict [lnasize::proof::prove $kit $band $design [file join $runs missed] {tt} [rows_of missed.toml] {1.0}]
+    set lines [split [dict get $verdict text] \n]
+    list [dict get $verdict missed] [dict get $verdict stretched] [dict get $verdict judged] \
+        [llength [lsearch -all -regexp $lines {gain_binding .* min 100 +MISSED$}]] \
+        [llength [lsearch -all -regexp $lines {gain_stretch .* min 100 +missed \(stretch\)$}]] \
+        [llength [lsearch -all -regexp $lines {s11 .* max -10 +met$}]] [lindex $lines end]
+} -result {1 1 3 1 1 1 {1 binding rows missed and 1 stretch rows missed, of 3 points}}
+
+test proof-prove-2 {the figure that prove prints is the bench's own} -body {
+    set verdict [lnasize::proof::prove $kit $band $design [file join $runs figure] {tt} [rows_of missed.toml] {1.0}]
+    regexp -line {^tt +1.0 +s11 +([-0-9.]+) } [dict get $verdict text] -> printed
+    set values [lnasize::stage1::bench $kit $design stage1_sp [lnasize::kit::corner $kit tt] [file join $runs direct] {ibias_scale 1.0}]
+    expr {abs($printed - [dict get $values s11_max_db]) < 1e-3}
+} -result 1
+
+cleanupTests

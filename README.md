@@ -20,7 +20,9 @@ Each of these is used as the machine serves it, and none is replaced by another 
 On a fresh machine with the tools above:
 
     make          # sizes the default design (SKY130, 2.4 GHz, 12 mW) and proves it at the typical corner
-    make test     # runs the tests; the last line is "N passed, N failed"
+    make test     # runs the tests; the last line is "N passed, N failed, N listed misses"
+
+A listed miss is a test that fails on a known weakness of the design or of a check. Each one stands in `tests/misses` with its reason, is printed with that reason, and does not fail the run. A listed miss that passes, or that no test file defines, fails the run, so the list stays true.
 
 `make layout` draws the stage in Magic, and `make signoff` runs `signoff run signoff/lna_sky130.toml` on it. `.ci/run` installs what it needs, builds every netlist and layout from source, runs the tests and both steps above, and prints `signoff/pending`, the list of figures and items not met yet.
 
