@@ -98,6 +98,22 @@ proc lnasize::layout::stage1::sizes {path} {
             error "$path: $part $key is '$value', not a whole number"
         }
     }
+    # copies of a device, written only when there are more than one
+    foreach part {m1 mirror} {
+        if {![dict exists $sizes $part copies]} {
+            dict set sizes $part copies 1
+            continue
+        }
+        set copies [dict get $sizes $part copies]
+        if {![string is double -strict $copies] || $copies < 1 || $copies != round($copies)} {
+            error "$path: $part copies is '$copies', not a whole number above zero"
+        }
+        set fingers [expr {int(round([dict get $sizes $part fingers]))}]
+        if {$fingers % int(round($copies))} {
+            error "$path: $part has $fingers fingers, which $copies copies do not share evenly"
+        }
+        dict set sizes $part copies [expr {int(round($copies))}]
+    }
     return $sizes
 }
 
@@ -433,6 +449,55 @@ proc lnasize::layout::stage1::transistor {shapes what} {
         ring [list $rl $rb $rr $rt] bounds [bounds $all]
 }
 
+# Copies of a generated nMOS, count of them, one under another from the
+# placement at x y, each wired by transistor and joined to the others. The
+# gates join on metal4 west of the guard rings, the drains on metal5 east of
+# them, the sources on metal4 over the fingers, and the vss stacks on
+# metal1 under the drain stacks. Returns what transistor returns, with the
+# gate, source, vss and middle of the lowest copy, the drain of the highest,
+# and the ring and bounds of all.
+proc lnasize::layout::stage1::parallel {name shapes count x y what} {
+    set p [parameters]
+    dict with p {}
+    set copies {}
+    set offset $y
+    for {set index 0} {$index < $count} {incr index} {
+        place $name 0 $x $offset
+        set copy [transistor [moved $shapes 0 $x $offset] $what]
+        lappend copies $copy
+        if {$index == 0} {
+            lassign [bounds [lmap key {ring drain source gate vss} {dict get $copy $key}]] - low - high
+            set pitch [expr {$high - $low + $margin}]
+        }
+        set offset [expr {$offset - $pitch}]
+    }
+    set top [lindex $copies 0]
+    set bottom [lindex $copies end]
+    if {$count == 1} {
+        return $top
+    }
+    # Metal5 beside the gate stacks would come closer to the source plates
+    # than the metal5 spacing, so the gates join on metal4 alone.
+    lassign [dict get $bottom gate] l b r -
+    rect m4 $l $b $r [edge $top gate 3]
+    lassign [dict get $bottom vss] l b r -
+    rect m1 $l $b $r [edge $top vss 3]
+    lassign [dict get $bottom source] l b r -
+    rect m4 $l $b $r [edge $top source 3]
+    # The drains join beside the source plates of the copies between them,
+    # so the metal5 keeps its spacing from the plates' metal5.
+    lassign [dict get $bottom drain] l b r -
+    set l [expr {max($l, [edge $bottom source 2] + $top_spacing)}]
+    if {$r - $l < $metal_width} {
+        error "$what: the copies' drain stacks leave no room for a metal5 join beside the source plates"
+    }
+    rect m5 $l $b $r [edge $top drain 3]
+    dict create gate [dict get $bottom gate] drain [dict get $top drain] \
+        source [dict get $bottom source] vss [dict get $bottom vss] middle [dict get $bottom middle] \
+        ring [bounds [lmap copy $copies {dict get $copy ring}]] \
+        bounds [bounds [lmap copy $copies {dict get $copy bounds}]]
+}
+
 # The parts of a generated MIM: capm, the metal3 bottom plate, the metal4
 # top plate over capm, and the metal4 strip of the bottom plate contact.
 proc lnasize::layout::stage1::mim {shapes} {
@@ -689,7 +754,7 @@ proc lnasize::layout::stage1::draw {sizes folder} {
         dict set devices $part [generate $parts ${cell}_$part sky130_fd_pr__nfet_01v8 [list \
             w [microns [nm [dict get $values width] "$part finger width"]] \
             l [microns [nm [dict get $values l] "$part length"]] \
-            nf [expr {int(round([dict get $values fingers]))}] guard 1]]
+            nf [expr {int(round([dict get $values fingers])) / [dict get $values copies]}] guard 1]]
     }
     foreach part {cex1 input_block output_block bias_bypass decoupling} {
         set values [dict get $sizes $part]
@@ -721,8 +786,7 @@ proc lnasize::layout::stage1::draw {sizes folder} {
     load $cell -silent
 
     # M1 and Cex1
-    place ${cell}_m1 0 0 0
-    set m1 [transistor [dict get $devices m1] M1]
+    set m1 [parallel ${cell}_m1 [dict get $devices m1] [dict get $sizes m1 copies] 0 0 M1]
     set middle [dict get $m1 middle]
     lassign [dict get $m1 gate] gate_left gate_bottom gate_right gate_top
     lassign [dict get $m1 source] source_left source_bottom source_right source_top
@@ -895,8 +959,7 @@ proc lnasize::layout::stage1::draw {sizes folder} {
     set ring [bounds [layer $mirror psubdiff psubdiffcont]]
     set x [expr {$feed_x - [lindex [centre $ring] 0]}]
     set y [expr {[lindex $resistor_ring 1] - $gap - $stack - $margin - [lindex $ring 3]}]
-    place ${cell}_mirror 0 $x $y
-    set mirror [transistor [moved $mirror 0 $x $y] Mbias]
+    set mirror [parallel ${cell}_mirror $mirror [dict get $sizes mirror copies] $x $y Mbias]
     lassign [dict get $mirror ring] - - - mirror_top
     set bridge_bottom [expr {$mirror_top + $gap}]
     set bridge_top [expr {$bridge_bottom + $stack}]

@@ -10,6 +10,11 @@ namespace eval lnasize::device {
     # scaled at the band and costs digits in the noise figures.
     variable block 1e-6
     variable choke 1.0
+    # One device line stays narrower than this, in metres. Device lines
+    # carry w in metres, signoff and spice::for_ngspice rewrite it into
+    # microns only below this width, and ngspice finds no model bin for a
+    # line left in metres.
+    variable widest 1e-3
 }
 
 proc lnasize::device::finite {value} {
@@ -34,15 +39,31 @@ proc lnasize::device::whole {what value} {
     expr {int($value)}
 }
 
+# The fewest copies of a device, a divisor of its finger count, that leave
+# each copy narrower than widest in total.
+proc lnasize::device::copies {fingers width} {
+    variable widest
+    set fingers [whole "finger count" $fingers]
+    positive "finger width" $width
+    for {set copies 1} {$copies <= $fingers} {incr copies} {
+        # the width as the device line writes it
+        if {$fingers % $copies == 0 && [format %.10g [expr {$fingers / $copies * $width}]] < $widest} {
+            return $copies
+        }
+    }
+    error "a finger of [format %.6g [expr {$width * 1e6}]] um is [format %.6g [expr {$widest * 1e3}]] mm or wider, so no copy of the device is under that"
+}
+
 # Instance parameters for fingers of one width. Drain and source diffusions
 # follow the rule of the kit's schematic symbol: strips of the kit's
 # diffusion length beside each finger, drains on the inner strips, unless
 # the strip counts are given. Areas and perimeters are written in the
 # model's own scale, because signoff and spice::for_ngspice rewrite only w
-# and l.
+# and l. A device as wide as widest or wider is written as m copies of a
+# narrower one, with the width, strips, areas and perimeters of one copy.
 proc lnasize::device::parameters {kit fingers width {drains {}} {sources {}}} {
-    set fingers [whole "finger count" $fingers]
-    positive "finger width" $width
+    set copies [copies $fingers $width]
+    set fingers [expr {[whole "finger count" $fingers] / $copies}]
     if {$drains eq ""} {
         set drains [expr {($fingers + 1) / 2}]
         set sources [expr {($fingers + 2) / 2}]
@@ -51,10 +72,14 @@ proc lnasize::device::parameters {kit fingers width {drains {}} {sources {}}} {
     set scale [lnasize::kit::get $kit models.scale]
     set area [expr {$width * $length / ($scale * $scale)}]
     set perimeter [expr {2.0 * ($width + $length) / $scale}]
-    format "w=%.10g l=%.10g nf=%d ad=%.10g as=%.10g pd=%.10g ps=%.10g" \
+    set text [format "w=%.10g l=%.10g nf=%d ad=%.10g as=%.10g pd=%.10g ps=%.10g" \
         [expr {$fingers * $width}] [lnasize::kit::get $kit nmos.length] $fingers \
         [expr {$drains * $area}] [expr {$sources * $area}] \
-        [expr {$drains * $perimeter}] [expr {$sources * $perimeter}]
+        [expr {$drains * $perimeter}] [expr {$sources * $perimeter}]]
+    if {$copies > 1} {
+        append text " m=$copies"
+    }
+    return $text
 }
 
 proc lnasize::device::instance {kit name drain gate source bulk fingers width} {
