@@ -18,13 +18,13 @@ a supply wire of up to 1 nH leaves the stage's figures in place.
 Part               Size
 =================  ==============================================================
 M1                 96 fingers of 5 um, L 0.15 um
-mirror             10 fingers of 4.9 um, L 0.15 um
-Lg1                5.02 nH, 5 turns, w 11.92 um, s 1.6 um, d 85.41 um, Q 5.05 at tt
-Ls1                1.29 nH, 2 turns, w 49.69 um, s 1.6 um, d 137.87 um, Q 8.36 at tt
-Ld1                4.93 nH, 5 turns, w 12.15 um, s 1.6 um, d 83.32 um, Q 5.09 at tt
+mirror             11 fingers of 4.55 um, L 0.15 um
+Lg1                5.03 nH, 5 turns, w 11.88 um, s 1.6 um, d 85.72 um, Q 5.05 at tt
+Ls1                1.30 nH, 2 turns, w 49.25 um, s 1.6 um, d 140.08 um, Q 8.34 at tt
+Ld1                4.92 nH, 5 turns, w 12.16 um, s 1.6 um, d 83.23 um, Q 5.09 at tt
 Cex1               50 fF
 input block        5 pF
-output block       0.98 pF
+output block       0.97 pF
 =================  ==============================================================
 
 The spirals are met5 with a met4 underpass. The sizing report,
@@ -47,7 +47,7 @@ Results after extraction
 ------------------------
 
 The figures below are from ``signoff run signoff/lna_sky130.toml`` in ``.ci/run``
-on a clean clone of commit ``d1d6196``, on the project's own extraction of the
+on a clean clone of commit ``bd8919c``, on the project's own extraction of the
 layout. S11, NF over the band, gain and power are the worst of the reference
 current at 0.9 and 1.1 times nominal. The NF at the band centre is at the nominal
 reference current, beside the sizer's prediction for that corner.
@@ -56,9 +56,9 @@ reference current, beside the sizer's prediction for that corner.
 Corner      S11 worst  NF at the   Predicted   NF worst    Gain       Power
             (dB)       centre (dB) NF (dB)     (dB)        least (dB) most (mW)
 ==========  =========  ==========  ==========  ==========  =========  ===========
-tt          -27.37     2.75        2.63        2.83        5.38       3.85
-slow_hot    -23.10     4.28        4.07        4.40        3.12       2.74
-fast_cold   -18.22     1.50        1.45        1.53        7.54       5.80
+tt          -27.26     2.77        2.64        2.85        5.29       3.77
+slow_hot    -23.12     4.31        4.09        4.44        2.99       2.67
+fast_cold   -18.22     1.51        1.45        1.54        7.46       5.69
 ==========  =========  ==========  ==========  ==========  =========  ===========
 
 The stage's own rows are S11 at most -10 dB and NF within 0.5 dB of the prediction,
@@ -67,8 +67,8 @@ row is printed as a stretch row for the stage, and the amplifier's locked 4 dB r
 stands pending until stages 2 and 3 follow (design review 13).
 
 With a supply wire of 0.2 to 1 nH between ``vdd`` and an ideal supply, the worst S11
-is -18.66 dB, the least mu over 0.1 to 20 GHz is 1.0004, the gain changes by at most
-0.057 dB and the NF by at most 0.006 dB, and the output swings by at most 0.0042 mV
+is -18.65 dB, the least mu over 0.1 to 20 GHz is 1.0004, the gain changes by at most
+0.058 dB and the NF by at most 0.006 dB, and the output swings by at most 0.0041 mV
 100 to 120 ns after a power-up through the wire.
 
 Sign-off
