@@ -213,3 +213,69 @@ resistance check. The figures in this table came from the review's own runs.
      - ``layout_spiral-keepout-1`` to ``-5``, ``layout_spiral-coupling-1`` to
        ``-6``, ``layout_spiral-terminal-1``, and ``make layout`` on the stage in
        CI.
+
+Review of the bias change
+-------------------------
+
+The input stage as first built biased M1 from a plain mirror whose current rose
+1.77 times from slow_hot to fast_cold. The plan was changed to a regulated
+replica bias, a budget from the netlist's own currents and power-up benches read
+after the bias settles, and the change was reviewed from the requirements and the
+changed plan alone, with short ngspice runs on the kit's tt, ss and ff models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - A cascoded replica whose top drain is tied to the bottom gate puts its
+       bottom drain near 0.68 V, while the signal cascode's bottom drain sits at
+       0.79 to 1.17 V, so a 10:1 copy spreads by 1.56 over the corners and the
+       all-cascode reference draws about 13.8 mW at fast_cold.
+     - high
+     - A cascode stage's replica is a cascoded copy whose top drain is held at
+       the same fraction of vdd by the same kind of loop.
+     - Not built yet. Stage 3 and the all-cascode reference come in a later
+       issue, and their op benches with them. The amplifier's rows stand
+       pending.
+   * - B2
+     - The first loop (nMOS pair, pMOS mirror load, nMOS source follower to
+       the gate node) needs 1.47 V on the follower's gate at slow_hot and
+       1.62 V at ss, -40 C and 1.62 V. It leaves under 0.3 V to vdd at
+       slow_hot and loses regulation at ss with 1.62 V.
+     - high
+     - The loop drives the gate node directly. Two nMOS followers shift the
+       replica's drain and the divider's target down to a pMOS-LVT pair with
+       an nMOS mirror load, whose output sits near an nMOS gate voltage, where
+       the gate node must be. The drain is held at 0.8 of vdd.
+     - the rows ``stage1_regulation`` and ``stage1_headroom`` at every corner
+       and reference current, and the crossing runs in the datasheet.
+   * - B3
+     - An ideal current source into the replica's drain has no compliance. On
+       a 5 ns power-up it drove ``ibias`` to 41.5 V, no bench printed the
+       headroom, and a real pMOS source gave stage 1 less current at slow_hot.
+     - medium
+     - Every bench feeds ``ibias`` from a kit pMOS mirror that copies the ideal
+       reference, its diode branch on a source of its own, and the op bench
+       prints the headroom and the stage current without the reference.
+     - the rows ``stage1_headroom``, ``stage1_powerup`` and
+       ``stage1_powerup_slow``, and ``powerup-settle-1`` to ``-3``.
+   * - B4
+     - Device lines in metres stop plain ngspice with the SKY130 kit, because
+       the kit scales by 1e-6 and only lines under 1e-3 are rewritten.
+     - medium
+     - A device of 1 mm or more is written and drawn as ``m`` copies of a
+       narrower one.
+     - ``wide-copies-1`` to ``-6``, ``wide-ngspice-1`` and ``-2``,
+       ``wide-signoff-1`` and ``-2``, ``wide-layout-1`` to ``-5``.
+   * - B5
+     - The plan's numbers: the bin step between 4.9 and 5.0 um fingers, the
+       budget table's sum, and two figures for the plain mirror's slow_hot NF.
+     - low
+     - The plan was corrected, and the replica uses M1's own 5 um finger.
+     - none needed

@@ -8,23 +8,36 @@ Design
 2400 to 2483.5 MHz band, sized by ``lnasize size --kit sky130 --band 2.4 --power 12``
 and drawn in Magic from ``designs/sky130_2.4/stage1_sizes.tcl``. M1 is a common-source
 nfet_01v8 whose whole input network, Lg1, Ls1, Cex1 and the input DC block with
-their losses, is matched to 50 ohm. A mirror device copies the reference current on
-``ibias``, and a 10 kohm poly resistor feeds M1's gate at the port side of Lg1. The
-drain tank Ld1 is fed from ``vdd`` through 10 ohm of poly and bypassed by 10 pF, and
-the supply is decoupled by 10.4 pF and damped by 80 pF in series with 3 ohm, so that
-a supply wire of up to 1 nH leaves the stage's figures in place.
+their losses, is matched to 50 ohm. A replica of 4 of M1's 5 um fingers sinks the
+reference current on ``ibias``, and a small loop holds the replica's drain at 0.8 of
+``vdd`` by driving the common gate node, which feeds M1's gate through a 10 kohm poly
+resistor at the port side of Lg1. M1 then carries 22 times the reference at nearly
+the same current at every corner. The drain tank Ld1 is fed from ``vdd`` through
+10 ohm of poly and bypassed by 10 pF, the supply is decoupled by 10.4 pF and damped
+by 80 pF in series with 3 ohm, so that a supply wire of up to 1 nH leaves the stage's
+figures in place, and a 1 kohm poly resistor from ``out`` to ``vss`` gives the output
+a resistive path where the DC block leaves it reflective.
+
+The loop senses the replica's drain and a divider's target at 0.8 of ``vdd``
+through two matched nMOS followers, compares them in a pMOS-LVT pair with an nMOS
+mirror load, and drives the gate node from the pair's output. A 0.81 pF MIM from
+``ibias`` to the gate node splits the loop's poles, with the replica as its second
+stage. A poly resistor and two diodes bias the followers and the pair's tail and
+start the loop. The network draws about 27 uA besides the reference.
 
 =================  ==============================================================
 Part               Size
 =================  ==============================================================
-M1                 96 fingers of 5 um, L 0.15 um
-mirror             11 fingers of 4.55 um, L 0.15 um
-Lg1                5.03 nH, 5 turns, w 11.88 um, s 1.6 um, d 85.72 um, Q 5.05 at tt
-Ls1                1.30 nH, 2 turns, w 49.25 um, s 1.6 um, d 140.08 um, Q 8.34 at tt
-Ld1                4.92 nH, 5 turns, w 12.16 um, s 1.6 um, d 83.23 um, Q 5.09 at tt
+M1                 88 fingers of 5 um, L 0.15 um
+replica            4 fingers of 5 um, L 0.15 um
+Lg1                5.16 nH, 5 turns, w 11.57 um, s 1.6 um, d 88.57 um, Q 5.00 at tt
+Ls1                1.04 nH, 2 turns, w 59.07 um, s 1.6 um, d 100.38 um, Q 8.63 at tt
+Ld1                4.82 nH, 5 turns, w 12.41 um, s 1.6 um, d 81.00 um, Q 5.13 at tt
 Cex1               50 fF
 input block        5 pF
-output block       0.97 pF
+output block       1.08 pF
+output shunt       1 kohm
+compensation       0.81 pF
 =================  ==============================================================
 
 The spirals are met5 with a met4 underpass. The sizing report,

@@ -257,17 +257,4 @@ test device-bias-4 {a zero current stops} -body {
     lnasize::device::bias $kit $tt [folder bias4] 24 $width 0 1.8
 } -returnCodes error -result {drain current must be above zero, not 0}
 
-test device-mirror-1 {the mirror's rise agrees with the output device at two drain voltages} -body {
-    set gate [lnasize::device::bias $kit $tt [folder mirror1a] 1 $width 100e-6 0.8]
-    set gate [lnasize::device::bias $kit $tt [folder mirror1b] 1 $width 100e-6 $gate]
-    set low [lnasize::device::smallsignal $kit $tt [folder mirror1low] 27 $width $gate $gate]
-    set high [lnasize::device::smallsignal $kit $tt [folder mirror1high] 27 $width $gate 1.8]
-    set rise [lnasize::device::mirror $kit $tt [folder mirror1] 100e-6 27 $width]
-    near $rise [expr {[dict get $high id] / [dict get $low id]}] 0.005
-} -result 1
-
-test device-mirror-2 {a ratio that is not a whole number of fingers stops} -body {
-    lnasize::device::mirror $kit $tt [folder mirror2] 100e-6 2.5 $width
-} -returnCodes error -result {mirror ratio must be a whole number, not 2.5}
-
 cleanupTests

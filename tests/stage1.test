@@ -144,11 +144,11 @@ test stage1-bias-1 {the bias resistor's noise share against |Zs|^2 / (Rb Rs) at 
     expr {abs($share / $hand - 1) < 0.15 ? "ok" : "share $share, hand $hand"}
 } -result ok
 
-test stage1-current-1 {the trimmed mirror sets the stage current at tt} -body {
+test stage1-current-1 {the replica sets the stage current at tt: the op bench's stage current against the report's M1 current, the loop's own few tens of uA apart} -body {
     set values [lnasize::stage1::bench $kit $design stage1_op $tt [file join $runs op]]
-    set target [report_value {M1 ([0-9.]+) mA at tt}]
-    set measured [expr {[dict get $values supply_ma] - 0.1}]
-    expr {abs($measured / $target - 1) < 0.03 ? "ok" : "measured $measured mA, target $target mA"}
+    set reported [report_value {^  tt +1\.0 +[0-9.]+ +[-0-9.]+ +[-0-9.]+ +[0-9.]+ +([0-9.]+) }]
+    set measured [dict get $values stage_ma]
+    expr {$measured > $reported && $measured - $reported < 0.05 ? "ok" : "measured $measured mA, reported $reported mA"}
 } -result ok
 
 test stage1-read-1 {a design that was never sized stops the proof with a clear message} -body {
@@ -160,7 +160,9 @@ test stage1-report-1 {the report marks the chosen point of the scan and says whi
     set marked [regexp -all -inline -line {^\* +(\d+) +(\d+) } $text]
     regexp -line {W1 [0-9.]+ um in (\d+) fingers} $text -> fingers
     regexp -line {Cex1 ([0-9.]+) fF} $text -> cex1
-    list [expr {[llength $marked] / 3}] [expr {[lindex $marked 1] == $fingers}] [expr {abs([lindex $marked 2] - $cex1) < 1}] \
+    # M1 may move from the scan's count to one that a whole replica gives
+    set named [expr {[lindex $marked 1] == $fingers || [regexp -line "^Scan .*M1 moved to $fingers fingers" $text]}]
+    list [expr {[llength $marked] / 3}] $named [expr {abs([lindex $marked 2] - $cex1) < 1}] \
         [regexp -line {^Scan .*NF is the cascade's} $text] [regexp -line {^Prediction of the stage alone} $text]
 } -result {1 1 1 1 1}
 

@@ -554,34 +554,3 @@ print points
         }
     }
 }
-
-# The rise of a simple nMOS mirror's output current when its drain goes
-# from the diode's own gate voltage to the corner's supply: the diode is one
-# finger of the given width fed with the reference current, the output
-# ratio such fingers.
-proc lnasize::device::mirror {kit corner folder reference ratio width} {
-    positive "reference current" $reference
-    set ratio [whole "mirror ratio" $ratio]
-    set vdd [supply $corner]
-    set body "iref 0 diode dc $reference
-[instance $kit xdiode diode diode 0 0 1 $width]
-[instance $kit xlow low diode 0 0 $ratio $width]
-efollow follow 0 diode 0 1
-vlow follow low dc 0
-[instance $kit xhigh high diode 0 0 $ratio $width]
-vhigh high 0 dc $vdd
-.control
-op
-let low = i(vlow)
-let high = -i(vhigh)
-let gate = v(diode)
-print low high gate
-.endc"
-    set values [lnasize::spice::run $folder [deck $kit $corner "mirror output against drain voltage" $body]]
-    set low [lnasize::spice::value $values low $folder]
-    set high [lnasize::spice::value $values high $folder]
-    if {$low <= 0 || $high <= 0} {
-        error "ngspice in $folder gives mirror currents $low and $high A"
-    }
-    expr {$high / $low}
-}

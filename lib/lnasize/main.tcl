@@ -202,12 +202,32 @@ proc lnasize::main::prove {arguments} {
     }
 }
 
+# The loop bench as a signoff command: the header and the cells that
+# signoff writes for one corner, the reference current from its parameter.
+proc lnasize::main::margin {arguments} {
+    if {[llength $arguments]} {
+        error "margin takes no arguments: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR"
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "margin needs $name, which signoff sets for a command bench"
+        }
+    }
+    set scale [expr {[info exists ::env(SIGNOFF_IBIAS_SCALE)] ? $::env(SIGNOFF_IBIAS_SCALE) : 1}]
+    set cells [lnasize::stage1::read_file $::env(SIGNOFF_NETLIST)]
+    set values [lnasize::stage1::margin ".include $::env(SIGNOFF_HEADER)" $cells [file join $::env(SIGNOFF_DIR) margin] $scale]
+    dict for {name value} $values {
+        puts "$name = $value"
+    }
+}
+
 proc lnasize::main::run {arguments} {
     variable usage
     set arguments [lassign $arguments command]
     switch -- $command {
         size { size $arguments }
         prove { prove $arguments }
+        margin { margin $arguments }
         help - -h - --help - "" { puts $usage }
         default { error "unknown command '$command'\n$usage" }
     }

@@ -14,19 +14,19 @@ proc lnasize::report::stage1 {kit band design} {
         "Input stage lna_sky130_stage1, kit [dict get $kit name], band [dict get $band name] GHz, centre [format %.2f [expr {[dict get $band centre] / 1e6}]] MHz" \
         "" \
         "Current" \
-        [format "  first estimate from a plain mirror's rise with drain voltage at %.2f uA/um: %s" $lnasize::stage1::estimate \
-            [join [lmap {name value} $rises {format "%s %.3f" $name $value}] ", "]] \
+        [format "  replica of %d fingers for M1's %d, so M1 carries %.2f times the reference; at tt M1 draws %.4f times that" \
+            $replica $fingers [expr {double($fingers) / $replica}] $excess] \
         [format "  M1's current in the written netlist over tt's, nominal reference: %s" \
             [join [lmap {name value} $ratios {format "%s %.3f" $name $value}] ", "]] \
         [format "  M1 %.3f mA at tt, nominal reference; amplifier total %.3f mA at tt" [expr {$current * 1e3}] [expr {$total * 1e3}]] \
-        [format "  worst-case power %.3f mW at %s with the reference at 1.1, against the stage's share of %.3f mW (%.3f of the %g mW budget); %.0f %% of the share kept for mirror mismatch; the design of sizing pass %d" \
+        [format "  worst-case power %.3f mW at %s with the reference at 1.1, against the stage's share of %.3f mW (%.3f of the %g mW budget); %.0f %% of the share kept for the replica's mismatch; the design of sizing pass %d" \
             [expr {$worst * 1e3}] $drawing [expr {$limit * 1e3}] $lnasize::stage1::share [expr {$budget * 1e3}] \
             [expr {(1 - $lnasize::stage1::reserve) * 100}] $passes] \
         "" \
         "Devices" \
-        [format "  W1 %.1f um in %d fingers of %.2f um, L %.2f um; mirror %d fingers of %.2f um" \
+        [format "  W1 %.1f um in %d fingers of %.2f um, L %.2f um; replica %d fingers of %.2f um" \
             [expr {[dict get $sizes m1 fingers] * [dict get $sizes m1 width] * 1e6}] [dict get $sizes m1 fingers] \
-            [expr {[dict get $sizes m1 width] * 1e6}] [expr {[dict get $sizes m1 l] * 1e6}] [dict get $sizes mirror fingers] [expr {[dict get $sizes mirror width] * 1e6}]] \
+            [expr {[dict get $sizes m1 width] * 1e6}] [expr {[dict get $sizes m1 l] * 1e6}] [dict get $sizes replica fingers] [expr {[dict get $sizes replica width] * 1e6}]] \
         [format "  Cex1 %.1f fF, input block %.2f pF, output block %.1f fF, bias resistor %.0f ohm" \
             [expr {[lnasize::stage1::mim_value $kit [dict get $sizes cex1]] * 1e15}] \
             [expr {[lnasize::stage1::mim_value $kit [dict get $sizes input_block]] * 1e12}] \
@@ -60,7 +60,8 @@ proc lnasize::report::stage1 {kit band design} {
     dict for {name value} [dict get $tt shares] {
         lappend lines [format "  %-12s %.4f" $name $value]
     }
-    lappend lines "" "Scan (fingers, Cex1 in fF; NF is the cascade's, with the later stages charged as a $lnasize::stage1::following dB stage; * marks the chosen point)"
+    set moved [expr {[lindex $chosen 0] == $fingers ? "" : ", from which M1 moved to $fingers fingers for a whole replica"}]
+    lappend lines "" "Scan (fingers, Cex1 in fF; NF is the cascade's, with the later stages charged as a $lnasize::stage1::following dB stage; * marks the chosen point$moved)"
     foreach row $scan {
         lassign $row count cex text
         set mark [expr {[list $count $cex] eq $chosen ? "*" : " "}]

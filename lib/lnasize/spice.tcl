@@ -1,6 +1,8 @@
 namespace eval lnasize::spice {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable started 0
+    # tolerances of every run, the same as signoff's [spice] options
+    variable options "reltol=1e-5 abstol=1e-14 vntol=1e-8"
     variable failures {(?i)^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such command|not a valid .* line|^undefined parameter|unable to open|too (few|many) parameters for subcircuit|singular matrix|gmin stepping failed|source stepping failed|no convergence}
 }
 
@@ -42,7 +44,7 @@ proc lnasize::spice::header {kit corner} {
     if {$res ne "typ"} {
         set text [string map [list res_nom res_$res cap_nom cap_$cap res_typical__cap_typical res_${res}__cap_$cap] $text]
     }
-    append text "\n.option seed=1\n.temp [dict get $corner temp]\n.param vdd=[dict get $corner vdd]\n"
+    append text "\n.option seed=1 $lnasize::spice::options\n.temp [dict get $corner temp]\n.param vdd=[dict get $corner vdd]\n"
 }
 
 # Sizes under 1e-3 on the kit's device lines become microns, as signoff

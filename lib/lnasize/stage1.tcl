@@ -7,19 +7,13 @@ namespace eval lnasize::stage1 {
     variable fingers {16 24 32 48 64 80 96}
     variable extra {50e-15 100e-15 150e-15 200e-15 250e-15 300e-15 350e-15 400e-15 500e-15 600e-15}
     variable input_block 5e-12
-    variable bias_bypass 2e-12
     variable decoupling 10.4e-12
     variable bias_resistance 10e3
     variable reference 100e-6
-    # share of the budget kept for the mirrors' mismatch (design review 12)
+    # share of the budget kept for the replica's mismatch (design review 12)
     variable reserve 0.92
-    # widest finger of the mirror device
-    variable mirror_finger 4.9e-6
-    # current density in A/m (uA/um) of the mirror whose rise gives the
-    # first estimate of the stage current
-    variable estimate 6.0
     # budget range in mW for each kit and band, from the study in doc/lnasize.rst
-    variable workable {{sky130 2.4} {5 55}}
+    variable workable {{sky130 2.4} {3.5 45}}
     # the reference currents of the locked rows, and nominal
     variable scales {0.9 1.0 1.1}
     # the supply wire's resonance is damped by a MIM in series with a poly
@@ -28,6 +22,10 @@ namespace eval lnasize::stage1 {
     variable damping_resistance 3.0
     variable tank_bypass 10e-12
     variable feed_resistance 10.0
+    # A poly resistor from out to vss gives the output a resistive path at
+    # low frequency, where the DC block leaves it reflective and mu would
+    # tend to 1 / |S22|.
+    variable output_shunt 1000.0
     # noise figure that the scan charges the later stages with, in dB, until
     # they are sized (their own share in the budget is 0.3 dB behind 8 dB)
     variable following 3.0
@@ -116,6 +114,7 @@ proc lnasize::stage1::circuit {design corner_data} {
         [list R feed tank 0 $feed_resistance $kelvin] \
         {*}[spiral ld1 tank d $ld1] \
         [list C output_block d out $output_block] \
+        [list R output_shunt out 0 $output_shunt $kelvin] \
         [list R load out 0 50.0 0]]
     return $circuit
 }
@@ -198,19 +197,20 @@ proc lnasize::stage1::without {circuit prefixes} {
 proc lnasize::stage1::output {design corner_data f maker} {
     variable pi
     set w [expr {2 * $pi * $f}]
+    set load [expr {50.0 * [dict get $design output_shunt] / (50.0 + [dict get $design output_shunt])}]
     set ld [dict get $design ld1_target]
     for {set step 0} {$step < 12} {incr step} {
         dict set design ld1 [{*}$maker ld1 $ld]
         set whole [circuit $design $corner_data]
-        lassign [inverse [lnasize::noise::impedance [without $whole {ld1_ output_block load}] $f d]] gd bd
+        lassign [inverse [lnasize::noise::impedance [without $whole {ld1_ output_block output_shunt load}] $f d]] gd bd
         set tank [lmap element $whole {
             set name [lindex $element 1]
             expr {[string match ld1_* $name] || $name in {tank_bypass feed} ? $element : [continue]}
         }]
         lassign [inverse [lnasize::noise::impedance $tank $f d]] gtank btank
         set target [expr {min($gd + $gtank, 0.0195)}]
-        set c [expr {sqrt($target / (50.0 - 2500.0 * $target)) / $w}]
-        set bload [expr {$w * $c / (1.0 + $w * $w * $c * $c * 2500.0)}]
+        set c [expr {sqrt($target / ($load - $load * $load * $target)) / $w}]
+        set bload [expr {$w * $c / (1.0 + $w * $w * $c * $c * $load * $load)}]
         dict set design output_block $c
         set inverse [expr {$bd + $bload + $btank + 1.0 / ($w * $ld)}]
         if {$inverse <= 0} {
@@ -246,8 +246,15 @@ proc lnasize::stage1::cell {kit design_folder corner} {
     return "[lnasize::spice::header $kit $corner].include $model\n$text\n"
 }
 
-# One bench of a built design at one corner, as signoff runs it.
+# One bench of a built design at one corner, as signoff runs it. The loop
+# bench is a command of its own, which breaks the loop in a copy of the cell.
 proc lnasize::stage1::bench {kit design_folder bench corner folder {parameters {}}} {
+    if {$bench eq "stage1_loop"} {
+        set scale [expr {[dict exists $parameters ibias_scale] ? [dict get $parameters ibias_scale] : 1}]
+        set model [file join $lnasize::library spice inductor2_[dict get $kit name].spice]
+        set cells [lnasize::spice::for_ngspice $kit [read_file [file join $design_folder lna_sky130_stage1.spice]]]
+        return [margin "[lnasize::spice::header $kit $corner].include $model" $cells $folder $scale]
+    }
     set prefix [cell $kit $design_folder $corner]
     set deck [read_file [file join $design_folder $bench.sp]]
     set body [regsub {(?n)^\.end\s*$} $deck ""]
@@ -369,33 +376,27 @@ proc lnasize::stage1::workable {kit band budget} {
 }
 
 # The stage sized, written into folder and predicted. The stage current is
-# first estimated from a plain mirror's rise with drain voltage, then taken
-# from the written netlist in ngspice until the stage's worst-case power
-# lands on its share of the budget less the mismatch reserve.
+# first estimated as equal at every corner, then taken from the written
+# netlist in ngspice until the stage's worst-case power lands on its share
+# of the budget less the mismatch reserve.
 proc lnasize::stage1::size {kit band budget folder runs} {
     variable share
     variable reserve
-    variable finger
-    variable estimate
-    variable fingers
     set corners [dict get $kit corners]
     set limit [expr {$share * $budget}]
     set target [expr {$reserve * $limit}]
 
-    lnasize::spice::step "mirror rise at [llength $corners] corners, a first estimate of the stage current" [llength $corners]
-    set rises [dict create]
-    foreach corner $corners {
-        set name [dict get $corner name]
-        dict set rises $name [lnasize::device::mirror $kit $corner [file join $runs mirror $name] [expr {$estimate * $finger}] 24 $finger]
-    }
-    set ratios [dict map {name rise} $rises {expr {$rise / [dict get $rises tt]}}]
+    # first estimate
+    set ratios [dict create]
     set draw 0.0
     foreach corner $corners {
-        set draw [expr {max($draw, [dict get $corner vdd] * 1.1 * [dict get $ratios [dict get $corner name]])}]
+        dict set ratios [dict get $corner name] 1.0
+        set draw [expr {max($draw, [dict get $corner vdd] * 1.1)}]
     }
     set current [expr {$target / $draw}]
+    set excess 1.0
 
-    # The chosen point and the mirror's rise can change from pass to pass, so
+    # The chosen point and the replica can change from pass to pass, so
     # the current is kept between the passes that drew too little and too
     # much, and a pass that misses the target by over 2 % is kept if it is
     # the closest within the share.
@@ -405,9 +406,8 @@ proc lnasize::stage1::size {kit band budget folder runs} {
     set kept {}
     for {set pass 1} {$pass <= $passes} {incr pass} {
         set pass_runs [file join $runs pass-$pass]
-        set design [point $kit $band $current $ratios $pass_runs $pass]
-        dict set design rises $rises
-        set design [netlist $kit $band $design $folder $pass_runs $pass]
+        set design [point $kit $band $current $ratios $excess $pass_runs $pass]
+        set design [netlist $kit $band $design $folder]
         set design [measure $kit $design $folder [file join $pass_runs draws] $pass]
         dict set design passes $pass
         set worst [dict get $design worst]
@@ -428,13 +428,14 @@ proc lnasize::stage1::size {kit band budget folder runs} {
         }
         set current $next
         set ratios [dict get $design ratios]
+        set excess [dict get $design excess]
     }
     if {![llength $kept]} {
         error "no sizing pass kept the stage within its share of [format %.3f [expr {$limit * 1e3}]] mW: the last drew [format %.3f [expr {$worst * 1e3}]] mW at [dict get $design drawing]"
     }
     if {[dict get $kept passes] != [dict get $design passes]} {
         set pass [dict get $kept passes]
-        set design [netlist $kit $band $kept $folder [file join $runs rewrite] $pass]
+        set design [netlist $kit $band $kept $folder]
         set design [measure $kit $design $folder [file join $runs rewrite draws] $pass]
         if {[dict get $design worst] > $limit} {
             error "pass $pass's design, written again, draws [format %.3f [expr {[dict get $design worst] * 1e3}]] mW, over the stage's share of [format %.3f [expr {$limit * 1e3}]] mW"
@@ -463,11 +464,46 @@ proc lnasize::stage1::measure {kit design folder runs pass} {
     dict set design worst $worst
     dict set design drawing $drawing
     dict set design ratios [dict map {name values} $draws {expr {[dict get $values id] / [dict get $draws tt id]}}]
+    # M1's current at tt over the replica's ratio times the reference
+    dict set design excess [expr {[dict get $draws tt id] * [dict get $design replica] / ([dict get $design fingers] * $lnasize::stage1::reference)}]
+}
+
+# M1 candidates of the given finger counts at each corner: the gate voltage
+# for the corner's current, the admittance matrix at the band centre, and
+# the noise parameters at slow_hot.
+proc lnasize::stage1::candidates {kit band current ratios folder counts} {
+    variable finger
+    set f [dict get $band centre]
+    set corners [dict get $kit corners]
+    set hot [lnasize::kit::corner $kit slow_hot]
+    set data [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set vdd [dict get $corner vdd]
+        set id [expr {$current * [dict get $ratios $name]}]
+        set devices {}
+        foreach count $counts {
+            set vgs [lnasize::device::bias $kit $corner [file join $folder bias $name-$count] $count $finger $id $vdd]
+            lappend devices [list $count $finger $vgs]
+        }
+        set measured [admittances $kit $corner [file join $folder admittance $name-[join $counts -]] $devices $vdd $f]
+        foreach count $counts device $devices entry $measured {
+            dict set data $name $count [dict create y [dict get $entry y] vgs [lindex $device 2] id [dict get $entry id] kelvin [kelvin $corner]]
+        }
+    }
+    foreach count $counts {
+        set vgs [dict get $data slow_hot $count vgs]
+        set noise [lnasize::device::noise $kit $hot [file join $folder noise slow_hot-$count] $count $finger $vgs [dict get $hot vdd] $f]
+        foreach corner $corners {
+            dict set data [dict get $corner name] $count noise $noise
+        }
+    }
+    return $data
 }
 
 # The sizing at a stage current of M1 at tt (A), with the current at each
 # corner given as ratios to tt: candidates, the scan and the real spirals.
-proc lnasize::stage1::point {kit band current ratios folder pass} {
+proc lnasize::stage1::point {kit band current ratios excess folder pass} {
     variable share
     variable finger
     variable fingers
@@ -477,6 +513,7 @@ proc lnasize::stage1::point {kit band current ratios folder pass} {
     variable bias_resistance
     variable tank_bypass
     variable feed_resistance
+    variable output_shunt
     variable following
     variable pi
     set f [dict get $band centre]
@@ -487,30 +524,7 @@ proc lnasize::stage1::point {kit band current ratios folder pass} {
     set names [lmap corner $corners {dict get $corner name}]
     lnasize::spice::step "pass $pass: M1 candidates at [format %.3f [expr {$current * 1e3}]] mA, their bias and admittances at each corner and their noise at slow_hot" \
         [expr {[llength $corners] * ([llength $fingers] + 1) + 3 * [llength $fingers]}]
-
-    # candidates at each corner: bias, admittances, and noise at slow_hot
-    set data [dict create]
-    foreach corner $corners {
-        set name [dict get $corner name]
-        set vdd [dict get $corner vdd]
-        set id [expr {$current * [dict get $ratios $name]}]
-        set devices {}
-        foreach count $fingers {
-            set vgs [lnasize::device::bias $kit $corner [file join $folder bias $name-$count] $count $finger $id $vdd]
-            lappend devices [list $count $finger $vgs]
-        }
-        set measured [admittances $kit $corner [file join $folder admittance $name] $devices $vdd $f]
-        foreach count $fingers device $devices entry $measured {
-            dict set data $name $count [dict create y [dict get $entry y] vgs [lindex $device 2] id [dict get $entry id] kelvin [kelvin $corner]]
-        }
-    }
-    foreach count $fingers {
-        set vgs [dict get $data slow_hot $count vgs]
-        set noise [lnasize::device::noise $kit $hot [file join $folder noise slow_hot-$count] $count $finger $vgs [dict get $hot vdd] $f]
-        foreach name $names {
-            dict set data $name $count noise $noise
-        }
-    }
+    set data [candidates $kit $band $current $ratios $folder $fingers]
 
     # scan with series-only spirals of the quality that design reaches
     set quality [dict create]
@@ -525,7 +539,7 @@ proc lnasize::stage1::point {kit band current ratios folder pass} {
         set cgs [expr {[lindex $y 0 0 1] / $omega}]
         foreach cex $extra {
             set ct [expr {$cgs + $cex}]
-            set design [dict create input_block $input_block bias_resistance $bias_resistance cex1 $cex output_block 1e-12 \
+            set design [dict create input_block $input_block bias_resistance $bias_resistance cex1 $cex output_block 1e-12 output_shunt $output_shunt \
                 tank_bypass $tank_bypass feed_resistance $feed_resistance \
                 lg1_target [expr {1.0 / ($omega * $omega * $ct)}] ls1_target [expr {50.0 * $ct / $gm}] ld1_target 5e-9]
             set maker [list lnasize::stage1::scanned [dict get $quality tt] $f [kelvin $tt]]
@@ -566,6 +580,22 @@ proc lnasize::stage1::point {kit band current ratios folder pass} {
         error "no point of the scan matches the input to -12 dB with gain at every corner:\n[join [lmap row $scan {join $row " "}] \n]"
     }
     lassign $best - count cex design
+    set chosen [list $count $cex]
+
+    # The replica copies the reference into M1 by finger count, so M1 moves
+    # to the nearest count that a whole replica gives at this current.
+    set ratio [expr {$current / ($reference * $excess)}]
+    set replica [expr {max(1, round($count / $ratio))}]
+    set snapped [expr {max(1, int(round($replica * $ratio)))}]
+    if {$snapped != $count} {
+        lnasize::spice::step "pass $pass: M1 moved to $snapped fingers for a replica of $replica, its bias and admittances at each corner and its noise at slow_hot" \
+            [expr {2 * [llength $corners] + 3}]
+        set moved [candidates $kit $band $current $ratios $folder [list $snapped]]
+        foreach name $names {
+            dict set data $name $snapped [dict get $moved $name $snapped]
+        }
+        set count $snapped
+    }
 
     # the real spirals, sized again until Lg1, Ls1 and Ld1 move by under 1 %
     set geometries [dict create]
@@ -591,20 +621,13 @@ proc lnasize::stage1::point {kit band current ratios folder pass} {
     }
     dict set design geometries $geometries
     dict set design fingers $count
+    dict set design replica $replica
     dict set design current $current
     dict set design total [expr {$current / $share}]
-    dict set design chosen [list $count $cex]
+    dict set design chosen $chosen
     dict set design scan $scan
     dict set design quality $quality
     return $design
-}
-
-# The mirror device of total width w, its fingers under the kit model's bin
-# edge at 5 um so that a trim never moves it into another bin.
-proc lnasize::stage1::mirror {kit w} {
-    variable mirror_finger
-    set count [expr {max(1, int(ceil($w / $mirror_finger - 1e-9)))}]
-    transistor $kit $count [grid [expr {$w / $count}]]
 }
 
 # The sizes of an nMOS, with the copies that its device line is written as
@@ -620,26 +643,25 @@ proc lnasize::stage1::transistor {kit fingers width} {
 
 proc lnasize::stage1::sizes {kit design} {
     variable finger
+    variable output_shunt
     variable reference
-    variable bias_bypass
     variable decoupling
     variable damping
     variable damping_resistance
     variable feed_resistance
     dict with design {}
-    set mirror [expr {$fingers * $finger * $reference * [dict get $rises tt] / $current}]
     dict create \
         m1 [transistor $kit $fingers $finger] \
-        mirror [mirror $kit $mirror] \
+        replica [transistor $kit $replica $finger] \
         input_block [mim $kit $input_block] \
         cex1 [mim $kit $cex1] \
         output_block [mim $kit $output_block] \
-        bias_bypass [mim $kit $bias_bypass] \
         decoupling [mim $kit $decoupling 6] \
         damping [mim $kit $damping 8] \
         damping_resistor [dict create w [grid [expr {[lnasize::kit::get $kit damping.sheet] * 1e-6 / $damping_resistance}]] l 1e-6] \
         tank_bypass [mim $kit $tank_bypass] \
         feed_resistor [dict create w [grid [expr {[lnasize::kit::get $kit damping.sheet] * 1e-6 / $feed_resistance}]] l 1e-6] \
+        output_shunt [dict create w 1e-6 l [grid [expr {$output_shunt * 1e-6 / [lnasize::kit::get $kit damping.sheet]}]]] \
         bias_resistor [dict create l 3.2e-06] \
         {*}[concat {*}[lmap part {lg1 ls1 ld1} {
             list $part [dict filter [dict get $geometries $part] key n w s d]
@@ -659,7 +681,7 @@ proc lnasize::stage1::corner_design {kit design sizes corner scale folder runs} 
     set count [dict get $sizes m1 fingers]
     set entry [lindex [admittances $kit $corner [file join $runs $name admittance] [list [list $count $finger $vgs]] $vds $f] 0]
     set noise [lnasize::device::noise $kit $corner [file join $runs $name noise] $count $finger $vgs $vds $f]
-    set data [dict create y [dict get $entry y] noise $noise kelvin [kelvin $corner] vgs $vgs id [dict get $bias id]]
+    set data [dict create y [dict get $entry y] noise $noise kelvin [kelvin $corner] vgs $vgs id [dict get $bias id] stage [dict get $bias stage]]
     set drawn $design
     foreach part {lg1 ls1 ld1} {
         dict set drawn $part [drawn $kit $corner $f [dict get $sizes $part]]
@@ -675,7 +697,8 @@ proc lnasize::stage1::operating {kit design_folder corner folder {scale 1}} {
     set deck [join [list "* operating point of M1 at [dict get $corner name]" [cell $kit $design_folder $corner] \
         [lnasize::writer::supplies lna_sky130_stage1] ".param ibias_scale=$scale" "Rin in 0 50" "Rout out 0 50" \
         ".control" "op" "let vgs = v(xdut.gate) - v(xdut.source)" "let vds = v(xdut.drain) - v(xdut.source)" \
-        "let id = -i(Vsupply) - 100u*$scale" "print vgs vds id" ".endc" ".end"] \n]
+        "let id = @m.xdut.xm1.m[lnasize::kit::get $kit nmos.model]\[id\]" "let stage = -i(Vsupply) - i(Vreference_probe)" \
+        "print vgs vds id stage" ".endc" ".end"] \n]
     set values [lnasize::spice::run $folder $deck]
     dict map {key value} $values {set value}
 }
@@ -702,33 +725,17 @@ proc lnasize::stage1::save {folder name text} {
     close $handle
 }
 
-# The schematic, the benches but the noise bench, and the sizes file, with
-# the mirror device trimmed on the written netlist until M1 draws the stage
-# current at tt within 0.5 %.
-proc lnasize::stage1::netlist {kit band design folder runs pass} {
-    set f [dict get $band centre]
-    dict set design f $f
+# The schematic, the benches but the noise bench, and the sizes file.
+proc lnasize::stage1::netlist {kit band design folder} {
+    dict set design f [dict get $band centre]
     set sizes [sizes $kit $design]
     set cell lna_sky130_stage1
-    set target [dict get $design current]
-    set rounds 6
-    for {set round 1} {$round <= $rounds} {incr round} {
-        save $folder $cell.spice [lnasize::writer::stage1 $kit $sizes]
-        lnasize::spice::step "pass $pass: trimming the mirror at tt, round $round" 1
-        set bias [operating $kit $folder [lnasize::kit::corner $kit tt] [file join $runs trim-$round]]
-        set id [dict get $bias id]
-        if {abs($id / $target - 1) < 0.005} break
-        set total [expr {[dict get $sizes mirror fingers] * [dict get $sizes mirror width] * $id / $target}]
-        dict set sizes mirror [mirror $kit $total]
-    }
-    if {$round > $rounds} {
-        error "the mirror trim left M1 at [format %.4g [expr {$id * 1e3}]] mA at tt, not within 0.5 % of [format %.4g [expr {$target * 1e3}]] mA, in $rounds rounds"
-    }
+    save $folder $cell.spice [lnasize::writer::stage1 $kit $sizes]
     save $folder stage1_sp.sp [lnasize::writer::sp_bench $cell $band]
     save $folder stage1_op.sp [lnasize::writer::op_bench $cell]
     save $folder stage1_supply.sp [lnasize::writer::supply_sp_bench $cell $band]
     save $folder stage1_supply_noise.sp [lnasize::writer::supply_noise_bench $cell $band]
-    save $folder stage1_powerup.sp [lnasize::writer::powerup_bench $cell 5n 1u 10p]
+    save $folder stage1_powerup.sp [lnasize::writer::powerup_bench $cell 5n 3u 0.1n]
     save $folder stage1_powerup_slow.sp [lnasize::writer::powerup_bench $cell 20u 40u 0.5n]
     set lines [list "# generated by lnasize size; do not edit"]
     dict for {key value} $sizes {
@@ -761,7 +768,7 @@ proc lnasize::stage1::predict {kit band design folder runs} {
                 set least [expr {min($least, [dict get $figures s21_db])}]
             }
             set values [dict create nf_db [dict get $centre nf_db] s11_db $worst s21_db $least \
-                shares [dict get $centre shares] vgs [dict get $data vgs] id [dict get $data id]]
+                shares [dict get $centre shares] vgs [dict get $data vgs] id [dict get $data id] stage [dict get $data stage]]
             if {$scale == 1.0} {
                 set halved $drawn
                 dict set halved ls1 L [expr {[dict get $drawn ls1 L] / 2.0}]
@@ -788,5 +795,72 @@ proc lnasize::stage1::predict {kit band design folder runs} {
         dict map {scale figures} $values {format %.3f [dict get $figures nf_db]}
     }]
     save $folder stage1_noise.sp [lnasize::writer::noise_bench lna_sky130_stage1 $band $rounded $corners]
+    set currents [dict map {name values} $predictions {
+        dict map {scale figures} $values {format %.5g [expr {[dict get $figures stage] * 1e3}]}
+    }]
+    save $folder stage1_op.sp [lnasize::writer::op_bench lna_sky130_stage1 $currents $corners]
     return $design
+}
+
+# A copy of the cell with the regulating loop broken at the gate of the
+# follower that senses ibias: a large inductor carries ibias's DC to the
+# gate and a large capacitor couples the gate to an AC source, so the
+# operating point stays. The follower is the nMOS with its gate on ibias
+# and vdd on one side, in the schematic and in the extraction alike; its
+# gate's few femtofarads leave ibias, against the 1.8 pF there.
+proc lnasize::stage1::broken {cells cell} {
+    set lines {}
+    set inside 0
+    set found 0
+    foreach line [split $cells \n] {
+        if {[regexp "^\\.subckt $cell\\s" $line]} {
+            set inside 1
+            set line [regsub "^\\.subckt $cell" $line ".subckt ${cell}_broken"]
+        } elseif {$inside && [regexp {^\.ends} $line]} {
+            lappend lines "Lloop_break ibias loop_gate 1e9" "Cloop_break loop_gate loop_drive 1" "Vloop_drive loop_drive 0 dc 0 ac 0"
+            set inside 0
+        } elseif {$inside && [regexp {^(X\S+) (\S+) ibias (\S+) (.*sky130_fd_pr__nfet_01v8\s.*)$} $line -> name one other rest] && "vdd" in [list $one $other]} {
+            set line "$name $one loop_gate $other $rest"
+            incr found
+        } elseif {!$inside} {
+            continue
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "the cell $cell has $found nMOS with its gate on ibias and vdd on one side, not the one follower that senses ibias"
+    }
+    join $lines \n
+}
+
+# The loop gain of the regulating loop with 1 pF added on ibias, with the
+# loop broken at the sense follower's gate, and the closed-loop impedance
+# at ibias against Z_open / (1 + T) from the broken cell, which checks T's
+# size and sense. header is what goes before the cells.
+proc lnasize::stage1::margin {header cells folder scale} {
+    set cell lna_sky130_stage1
+    set lines [list "* regulating loop of $cell with 1 pF on ibias" $header $cells [broken $cells $cell] ".param ibias_scale=$scale" \
+        "Vsupply vdd 0 {vdd}" "Vground vss 0 0" "Vreference_supply reference_supply 0 {vdd}"]
+    foreach prefix {closed open} {
+        lappend lines \
+            "I${prefix}_reference ${prefix}_gate 0 {100u*ibias_scale}" \
+            "X${prefix}_diode ${prefix}_gate ${prefix}_gate reference_supply reference_supply sky130_fd_pr__pfet_01v8 w=400 l=4 nf=40" \
+            "X${prefix}_source ${prefix}_ibias ${prefix}_gate vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=4 nf=40" \
+            "C${prefix}_added ${prefix}_ibias 0 1p" \
+            "I${prefix}_inject 0 ${prefix}_ibias dc 0 ac 0" \
+            "R${prefix}_in ${prefix}_in 0 50" "R${prefix}_out ${prefix}_out 0 50"
+    }
+    lappend lines "Xclosed closed_in closed_out vdd vss closed_ibias $cell" "Xopen open_in open_out vdd vss open_ibias ${cell}_broken" \
+        ".control" "op" \
+        "alter @v.xopen.vloop_drive\[acmag\] = 1" "ac dec 50 1e3 1e9" \
+        "let loop = -v(open_ibias)/v(xopen.loop_gate)" "let gain_db = db(loop)" "let phase_deg = 180/pi*cph(loop)" \
+        "meas ac unity when gain_db=0" "meas ac crossing_deg find phase_deg when gain_db=0" \
+        "let phase_margin_deg = 180 + crossing_deg" "let unity_mhz = unity/1e6" "print phase_margin_deg unity_mhz" \
+        "alter @v.xopen.vloop_drive\[acmag\] = 0" "alter iclosed_inject acmag = 1" "alter iopen_inject acmag = 1" "ac dec 50 1e3 1e9" \
+        "let closed = v(closed_ibias)" "let open = v(open_ibias)" "let loop = ac1.loop" \
+        "let closure_db = vecmax(abs(db(open/(1 + loop)) - db(closed)))" \
+        "let doubled_db = vecmax(abs(db(open/(1 + 2*loop)) - db(closed)))" \
+        "let swapped_db = vecmax(abs(db(open/(1 - loop)) - db(closed)))" \
+        "print closure_db doubled_db swapped_db" ".endc" ".end"
+    lnasize::spice::run $folder [join $lines \n]
 }

@@ -18,9 +18,10 @@ let ibias_v = v(ibias)
 let bias_v = v(xdut.bias)
 let headroom_v = v(vdd) - v(ibias)
 let error_mv = (v(ibias) - v(target))*1000
+let offset_mv = (v(ibias) - v(xdut.xbias.target))*1000
+let divider_mv = (v(xdut.xbias.target) - v(target))*1000
 let reference_ua = i(vreference_probe)*1e6
 let extra_ua = -i(vsupply)*1e6 - reference_ua - m1_ma*1000
-print m1_ma ibias_v bias_v headroom_v error_mv reference_ua extra_ua
-print v(xdut.xbias.target) v(xdut.xbias.sense) v(xdut.xbias.reference) v(xdut.xbias.tail) v(xdut.xbias.mirror) v(xdut.xbias.nbias) v(xdut.xbias.pbias)
+print m1_ma ibias_v bias_v headroom_v error_mv offset_mv divider_mv reference_ua extra_ua
 .endc
 .end
