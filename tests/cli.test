@@ -80,12 +80,12 @@ proc failing_path {log status body} {
 
 test cli-ngspice-1 {an ngspice run that errors stops with its folder named and leaves no design} -body {
     lassign [failing cli-error.out 1] code line exists
-    list $code [string match "lnasize: ngspice failed in */runs/mirror/* Error: unknown subckt*" $line] $exists
+    list $code [string match "lnasize: ngspice failed in */runs/pass-1/bias/* Error: unknown subckt*" $line] $exists
 } -result {1 1 0}
 
 test cli-ngspice-2 {an ngspice run that does not converge stops even with exit status 0} -body {
     lassign [failing cli-timestep.out 0] code line exists
-    list $code [string match "lnasize: ngspice failed in */runs/mirror/*" $line] $exists
+    list $code [string match "lnasize: ngspice failed in */runs/pass-1/bias/*" $line] $exists
 } -result {1 1 0}
 
 test cli-prove-1 {proving a design that was never sized stops} -body {
@@ -216,7 +216,7 @@ test cli-progress-1 {each step is announced on stderr with its count of ngspice 
     file delete -force $out $out.partial
     lassign [failing_path cli-error.out 1 {exec_size --out $out}] code line lines
     lindex $lines 0
-} -result {lnasize: mirror rise at 3 corners, a first estimate of the stage current, 3 ngspice runs}
+} -result {lnasize: pass 1: M1 candidates at 2.631 mA, their bias and admittances at each corner and their noise at slow_hot, 45 ngspice runs}
 
 set proof [file join $::scratch cli proof]
 

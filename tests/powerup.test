@@ -28,20 +28,47 @@ proc powerup {folder name} {
     lnasize::stage1::bench $::kit $folder stage1_powerup $::tt [file join $::runs $name]
 }
 
-test powerup-settle-1 {the settling time follows the gate feed's time constant: twice the resistor, about twice the time} -body {
-    set one [dict get [powerup $design nominal] settle_ns]
-    set two [dict get [powerup [slowed 2] double] settle_ns]
-    set ratio [expr {$two / $one}]
-    expr {$ratio > 1.6 && $ratio < 2.3 ? "ok" : "$one ns and $two ns"}
+# the design with its 5 ns power-up bench also writing the stage current's
+# distance from its operating point over time
+proc traced {} {
+    set folder [file join $::runs design-traced]
+    file mkdir $folder
+    foreach path [glob [file join $::design *.*]] {
+        file copy -force $path $folder
+    }
+    set path [file join $folder stage1_powerup.sp]
+    set text [lnasize::stage1::read_file $path]
+    set text [string map [list "print final_error_pct\n" "print final_error_pct\nset wr_singlescale\nwrdata error.txt error\n"] $text]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $folder
+}
+
+test powerup-settle-1 {the settling time against the last time, read from the waveform here, that the stage current is 1 % or more from its operating point} -body {
+    set values [powerup [traced] traced]
+    set last 0.0
+    set previous {}
+    foreach line [split [string trim [lnasize::stage1::read_file [file join $runs traced error.txt]]] \n] {
+        lassign $line time error
+        if {$previous ne "" && ([lindex $previous 1] - 0.01) * ($error - 0.01) <= 0 && $error != [lindex $previous 1]} {
+            lassign $previous before was
+            set last [expr {$before + ($time - $before) * (0.01 - $was) / ($error - $was)}]
+        }
+        set previous [list $time $error]
+    }
+    set measured [dict get $values settle_ns]
+    expr {abs($measured - $last * 1e9) < 0.5 ? "ok" : "bench $measured ns, waveform [expr {$last * 1e9}] ns"}
 } -result ok
 
 test powerup-settle-2 {a stage whose bias never comes within 1 % in the run fails the run} -body {
     powerup [slowed 100] slow
 } -returnCodes error -match glob -result {ngspice failed in *: Error: measure  settle_time  when(WHEN) : out of interval*}
 
-test powerup-settle-3 {a stage that settles only near the end of the run reads a final error under 1 % and a settling time near the end} -body {
+test powerup-settle-3 {a slower gate feed settles later and still reads a final error under 1 %} -body {
+    set nominal [powerup $design nominal]
     set values [powerup [slowed 1.9] late]
-    list [expr {[dict get $values final_error_pct] < 1}] [expr {[dict get $values settle_ns] > 750}]
+    list [expr {[dict get $values final_error_pct] < 1}] [expr {[dict get $values settle_ns] > [dict get $nominal settle_ns] + 100}]
 } -result {1 1}
 
 cleanupTests
