@@ -84,6 +84,30 @@ is -18.65 dB, the least mu over 0.1 to 20 GHz is 1.0004, the gain changes by at 
 0.058 dB and the NF by at most 0.006 dB, and the output swings by at most 0.0041 mV
 100 to 120 ns after a power-up through the wire.
 
+Corner crossings
+----------------
+
+The bias network was run outside CI at three crossings of process, temperature and
+supply, each with the passive corner that the locked corners pair with its process
+(high for ss, low for ff), by ``tclsh studies/crossings.tcl`` on the schematic of
+commit ``77d7ede``. It runs the op, loop and both power-up benches at 0.9, 1.0 and
+1.1 times the reference. The table gives the nominal reference, and the other two
+differ by under 0.15 mV in regulation, 1 mV in headroom and 1 degree in margin.
+
+=========================  ========  =========  ==========  ========  =========
+Crossing                   Stage     Headroom   Regulation  Margin    Settled
+                           (mA)      (V)        (mV)        (deg)     (ns)
+=========================  ========  =========  ==========  ========  =========
+ss, -40 C, 1.62 V          2.403     0.323      1.18        79.0      1377
+ss, 27 C, 1.62 V           2.335     0.323      1.26        78.6      1281
+ff, 85 C, 1.62 V           2.434     0.324      0.15        75.9      721
+=========================  ========  =========  ==========  ========  =========
+
+Settled is the time after the start of a 5 ns power-up at which the stage current
+last leaves 1 % of its operating point. At every crossing and reference current the
+current ends within 0.0001 % of the operating point after the 5 ns and the 20 us
+ramps, and the output swings by under 0.001 mV after settling.
+
 Sign-off
 --------
 

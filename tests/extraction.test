@@ -8,7 +8,8 @@ set out [file join $::scratch extraction]
 file delete -force $out
 file mkdir $out
 set sizes [file join $::home designs sky130_2.4 stage1_sizes.tcl]
-exec tclsh [file join $::home layout sky130 stage1.tcl] $sizes $out
+set schematic [file join $::home designs sky130_2.4 lna_sky130_stage1.spice]
+exec tclsh [file join $::home layout sky130 stage1.tcl] $sizes $schematic $out
 set extracted [file join $out lna_sky130_stage1.extracted.spice]
 exec tclsh [file join $::home layout sky130 extract.tcl] $out $extracted
 

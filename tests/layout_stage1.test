@@ -5,6 +5,7 @@ set layout [file join $::home layout sky130]
 set cases [file join $::home tests cases]
 set work [file join $::scratch layout_stage1]
 set drawn [file join $work drawn]
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 file delete -force $work
 file mkdir $work
 
@@ -17,8 +18,11 @@ proc shell {args} {
     list [expr {$code ? [lindex [dict get $options -errorcode] 2] : 0}] [regsub {\nchild process exited abnormally$} $output ""]
 }
 
-proc draw {sizes folder} {
-    shell tclsh [file join $::layout stage1.tcl] $sizes $folder
+proc draw {sizes folder {schematic ""}} {
+    if {$schematic eq ""} {
+        set schematic [file join $::cases stage1_provisional.spice]
+    }
+    shell tclsh [file join $::layout stage1.tcl] $sizes $schematic $folder
 }
 
 proc lvs {folder schematic name} {
@@ -58,6 +62,40 @@ proc planted {name from to} {
         error "the provisional schematic holds no '$from'"
     }
     write_file [file join $::work $name.spice] [string map [list $from $to] $text]
+}
+
+# the labels that the taps of a layout reach by metal, one "kind labels
+# count" line each
+proc ties {gds} {
+    shell $::python [file join $::layout ties.py] $gds
+}
+
+# The layer's rectangles of a drawn cell in rows: a dict from each bottom
+# and top to the rectangles' left edges, west first.
+proc rows {folder layer} {
+    set shapes [lnasize::layout::stage1::shapes [file join $folder lna_sky130_stage1.mag]]
+    set found [dict create]
+    foreach rect [lnasize::layout::stage1::layer $shapes $layer] {
+        lassign $rect l b r t
+        dict lappend found [list $b $t] [list $l $r]
+    }
+    dict map {key rects} $found {lsort -integer -index 0 $rects}
+}
+
+# The runs of rectangles, west to east, that stand less than a micron apart,
+# as the count of each run.
+proc runs {rects} {
+    set counts {}
+    set end ""
+    foreach rect $rects {
+        lassign $rect l r
+        if {$end eq "" || $l - $end > 1000} {
+            lappend counts 0
+        }
+        lset counts end [expr {[lindex $counts end] + 1}]
+        set end $r
+    }
+    return $counts
 }
 
 # The elements of the one .subckt of an extracted netlist: a dict of ports
@@ -134,6 +172,17 @@ test layout-stage1-draw-2 {the ports are labelled on metal in the top cell, in t
     lmap port [lsort -integer -index 0 $ports] {lrange $port 1 2}
 } -result {{in metal4} {out metal4} {vdd metal5} {vss metal4} {ibias metal4}}
 
+test layout-stage1-draw-3 {the net bias carries a label in the top cell, which is no port} -body {
+    set text [text_of [file join $drawn lna_sky130_stage1.mag]]
+    set lines [split $text \n]
+    set found {}
+    foreach index [lsearch -all -regexp $lines { bias$}] {
+        regexp {^rlabel (\S+) } [lindex $lines $index] -> layer
+        lappend found $layer [string match "port *" [lindex $lines $index+1]]
+    }
+    set found
+} -result {metal2 0}
+
 test layout-stage1-drc-1 {Magic's full rules and the kit's KLayout deck find nothing} -body {
     lnasize::layout::stage1::check $gds [file join $work drc]
 } -result {magic {} klayout {}}
@@ -201,22 +250,23 @@ test layout-stage1-lvs-6 {a missing schematic or layout fails} -body {
         [lindex [lvs [file join $work missing] [file join $cases stage1_provisional.spice] missing] 0]
 } -result {1 1}
 
-test layout-stage1-extract-1 {the extraction holds every device and port of the schematic} -body {
+test layout-stage1-extract-1 {the extraction holds every device and port of the schematic, the loop's nets by name} -body {
     lassign [extract $drawn $extracted] code output
     set netlist [elements $extracted]
     set sizes [dict create]
     set spirals {}
     foreach element [dict get $netlist elements] {
         lassign $element name nodes model values
-        switch -glob -- $model {
-            sky130_fd_pr__nfet_01v8 {
-                add sizes "nfet [lindex $nodes 1]" [dict get $values w]
+        set kind [regsub {^sky130_fd_pr__} $model ""]
+        switch -glob -- $kind {
+            nfet_* - pfet_* {
+                add sizes "$kind [lindex $nodes 1]" [dict get $values w]
             }
-            sky130_fd_pr__cap_mim_m3_1 {
+            cap_mim_m3_1 {
                 add sizes "mim [lsort [lrange $nodes 0 1]]" [expr {[dict get $values w] * [dict get $values l]}]
             }
-            sky130_fd_pr__res_xhigh_po_0p69 {
-                dict set sizes "resistor [lsort [lrange $nodes 0 1]]" [dict get $values l]
+            res_* {
+                dict set sizes "$kind [lsort [lrange $nodes 0 1]]" [dict get $values l]
             }
             inductor2 {
                 lappend spirals [list $name $nodes [dict get $values nr_r] [dict get $values sub]]
@@ -224,7 +274,7 @@ test layout-stage1-extract-1 {the extraction holds every device and port of the 
         }
     }
     list $code [dict get $netlist ports] [lsort [lmap {key value} $sizes {list $key [format %.4g $value]}]] [lsort $spirals]
-} -result {0 {in out vdd vss ibias} {{{mim drain out} 225} {{mim feed in} 2500} {{mim gate source} 100} {{mim ibias vss} 900} {{mim vdd vss} 5400} {{nfet gate} 120} {{nfet ibias} 4.44} {{resistor feed ibias} 3.45}} {{XLd1 {vdd drain vss} 3 0} {XLg1 {feed gate vss} 4 0} {XLs1 {source vss vss} 1 0}}}
+} -result {0 {in out vdd vss ibias} {{{mim bias ibias} 400} {{mim drain out} 225} {{mim feed in} 2500} {{mim gate source} 100} {{mim vdd vss} 5400} {{nfet_01v8 bias} 10} {{nfet_01v8 gate} 120} {{nfet_01v8 ibias} 6} {{nfet_01v8 mirror} 12} {{nfet_01v8 nbias} 16} {{nfet_01v8 target} 6} {{pfet_01v8 pbias} 12} {{pfet_01v8_lvt reference} 24} {{pfet_01v8_lvt sense} 24} {{res_generic_po out vss} 20} {{res_xhigh_po_0p35 nbias vdd} 47} {{res_xhigh_po_0p69 bias feed} 3.45} {{res_xhigh_po_0p69 divider1 divider2} 96} {{res_xhigh_po_0p69 divider1 target} 96} {{res_xhigh_po_0p69 divider2 divider3} 96} {{res_xhigh_po_0p69 divider3 vss} 96} {{res_xhigh_po_0p69 target vdd} 96}} {{XLd1 {vdd drain vss} 3 0} {XLg1 {feed gate vss} 4 0} {XLs1 {source vss vss} 1 0}}}
 
 test layout-stage1-extract-2 {each spiral's metal hangs in halves on a substrate node of its own, tied to its bulk by the model's Rsub and Csub} -body {
     set netlist [elements $extracted]
@@ -301,10 +351,20 @@ test layout-stage1-extract-4 {a missing layout fails the extraction} -body {
 
 test layout-stage1-sizes-1 {other sizes, with both optional networks, redraw the cell, which matches their schematic and is clean} -body {
     set folder [file join $work other]
-    list [lindex [draw [file join $cases stage1_sizes_other.tcl] $folder] 0] \
+    list [lindex [draw [file join $cases stage1_sizes_other.tcl] $folder [file join $cases stage1_other.spice]] 0] \
         [lvs $folder [file join $cases stage1_other.spice] other_lvs] \
         [lnasize::layout::stage1::check [file join $folder lna_sky130_stage1.gds] [file join $work other_drc]]
 } -result {0 {0 {Final result: Circuits match uniquely.}} {magic {} klayout {}}}
+
+test layout-stage1-sizes-6 {the other drawing passes the spiral check, and its taps reach their nets by metal} -body {
+    set folder [file join $work other]
+    set expect [file join $work other.expect]
+    exec tclsh [file join $layout expect.tcl] [file join $cases stage1_other.spice] > $expect
+    lassign [shell $python [file join $layout spiral_check.py] [file join $folder lna_sky130_stage1.gds] --expect $expect] code output
+    list $code [lindex [split $output \n] end] [ties [file join $folder lna_sky130_stage1.gds]]
+} -result {0 {spiral check: 3 of 3 spirals pass} {0 {ntap tail 2
+ntap vdd 2
+ptap source,vss 23}}}
 
 test layout-stage1-sizes-2 {a missing sizes file stops the drawing} -body {
     draw [file join $work missing.tcl] [file join $work missing]
@@ -322,18 +382,21 @@ test layout-stage1-sizes-3 {garbled, incomplete and wrong sizes are refused} -bo
         fraction [string map {"fingers 24" "fingers 24.5"} $base] \
         stranger "$base\noutput_resistor \{w 3e-06 l 1e-06\}" \
         alone "$base\ndamping \{w 3e-05 l 3e-05 count 8\}" \
+        older [string map [list "replica \{fingers 2" "mirror \{fingers 2"] $base] \
+        unshunted [regsub -line {^output_shunt .*$} $base ""] \
+        replica [string map [list "replica \{fingers 2 " "replica \{fingers 2.5 "] $base] \
     ] {
         catch {lnasize::layout::stage1::sizes [write_file [file join $work $name.tcl] $text]} message
         lappend results [regsub {^\S+: } $message ""]
     }
     set results
-} -result {{not a list of parts with their sizes} {no ld1} {bias_resistor has no l} {cex1 w is '-1e-05', not a size above zero} {cex1 w is 'ten', not a size above zero} {m1 fingers is '24.5', not a whole number} {output_resistor is no part that this layout draws} {damping and damping_resistor come together or not at all}}
+} -result {{not a list of parts with their sizes} {no ld1} {bias_resistor has no l} {cex1 w is '-1e-05', not a size above zero} {cex1 w is 'ten', not a size above zero} {m1 fingers is '24.5', not a whole number} {output_resistor is no part that this layout draws} {damping and damping_resistor come together or not at all} {mirror is no part that this layout draws} {no output_shunt} {replica fingers is '2.5', not a whole number}}
 
 test layout-stage1-sizes-4 {M1 fingers just too narrow for the drain and source vias, or off the grid, stop the drawing} -body {
     set base [text_of [file join $cases stage1_sizes.tcl]]
     set results {}
     foreach {name width} {narrow 1.1e-06 grid 5.0025e-06} {
-        set sizes [write_file [file join $work $name.tcl] [string map [list "width 5e-06" "width $width"] $base]]
+        set sizes [write_file [file join $work $name.tcl] [string map [list "m1 \{fingers 24 width 5e-06" "m1 \{fingers 24 width $width"] $base]]
         lappend results [draw $sizes [file join $work $name]]
     }
     set results
@@ -341,10 +404,79 @@ test layout-stage1-sizes-4 {M1 fingers just too narrow for the drain and source 
 
 test layout-stage1-sizes-5 {M1 fingers at the narrowest the vias allow are drawn and match} -body {
     set base [text_of [file join $cases stage1_sizes.tcl]]
-    set sizes [write_file [file join $work narrowest.tcl] [string map [list "width 5e-06" "width 1.15e-06"] $base]]
+    set sizes [write_file [file join $work narrowest.tcl] [string map [list "m1 \{fingers 24 width 5e-06" "m1 \{fingers 24 width 1.15e-06"] $base]]
     set schematic [planted narrowest "XM1 drain gate source vss sky130_fd_pr__nfet_01v8 w=0.00012" "XM1 drain gate source vss sky130_fd_pr__nfet_01v8 w=2.76e-05"]
     set folder [file join $work narrowest]
     list [lindex [draw $sizes $folder] 0] [lvs $folder $schematic narrowest_lvs]
 } -result {0 {0 {Final result: Circuits match uniquely.}}}
+
+test layout-stage1-replica-1 {the replica sits in M1's row east of it, its fingers as wide as M1's} -body {
+    set found {}
+    dict for {span rects} [rows $drawn nmos] {
+        lassign $span b t
+        if {$t - $b == 5000} {
+            lappend found [runs $rects] [expr {[lindex $rects 24 0] - [lindex $rects 23 1] < 20000}]
+        }
+    }
+    set found
+} -result {{24 2} 1}
+
+test layout-stage1-loop-1 {the followers and the pair each sit side by side in one row, in one orientation} -body {
+    set found {}
+    foreach {layer length} {nmos 2000 pmoslvt 3000} {
+        set spans {}
+        dict for {span rects} [rows $drawn $layer] {
+            set kept [lmap rect $rects {expr {[lindex $rect 1] - [lindex $rect 0] == $length ? $rect : [continue]}}]
+            if {[llength $kept]} {
+                lappend spans [runs $kept]
+                set apart [expr {[lindex $kept end 0] - [lindex $kept 0 1]}]
+            }
+        }
+        lappend found $layer $spans [expr {$apart < 40000}]
+    }
+    set found
+} -result {nmos {{1 1}} 1 pmoslvt {{4 4}} 1}
+
+test layout-stage1-ties-1 {every p+ tap reaches vss by metal, each n-well's tap vdd or tail; Ld1 joins drain to vdd and Ls1 source to vss} -body {
+    ties $gds
+} -result {0 {ntap drain,vdd 2
+ntap tail 2
+ptap source,vss 21}}
+
+test layout-stage1-loop-2 {loop sizes changed in the schematic are drawn from it, and the earlier drawing no longer matches} -body {
+    set text [string map {
+        "XMtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8e-06 l=1.5e-06 nf=2" "XMtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.5e-05 l=2e-06 nf=3"
+        "XRstart vdd nbias vss sky130_fd_pr__res_xhigh_po_0p35 l=4.7e-05" "XRstart vdd nbias vss sky130_fd_pr__res_xhigh_po_0p35 l=3e-05"
+    } [text_of [file join $cases stage1_provisional.spice]]]
+    set schematic [write_file [file join $work resized.spice] $text]
+    set folder [file join $work resized]
+    lassign [lvs $drawn $schematic resized_old] old_code old_output
+    list [lindex [draw [file join $cases stage1_sizes.tcl] $folder $schematic] 0] [lvs $folder $schematic resized_lvs] \
+        $old_code [regexp {Property errors were found} $old_output]
+} -result {0 {0 {Final result: Circuits match uniquely.}} 1 1}
+
+test layout-stage1-loop-3 {a missing, stray or garbled loop line in the schematic is refused} -body {
+    set base [text_of [file join $cases stage1_provisional.spice]]
+    set results {}
+    foreach {name text} [list \
+        missing [regsub -line {^XMtail .*\n} $base ""] \
+        stray [string map {".ends" "XMextra vdd bias vss vss sky130_fd_pr__nfet_01v8 w=1e-06 l=1.5e-07 nf=1\n.ends"} $base] \
+        fraction [string map {"w=8e-06 l=1.5e-06 nf=2" "w=8e-06 l=1.5e-06 nf=2.5"} $base] \
+        sizeless [string map {"XRstart vdd nbias vss sky130_fd_pr__res_xhigh_po_0p35 l=4.7e-05" "XRstart vdd nbias vss sky130_fd_pr__res_xhigh_po_0p35"} $base] \
+        model [string map {"XRstart vdd nbias vss sky130_fd_pr__res_xhigh_po_0p35" "XRstart vdd nbias vss sky130_fd_pr__res_generic_po"} $base] \
+        stage [string map {"XMsense vdd ibias sense vss" "XMsense gate ibias sense vss"} $base] \
+        body [string map {"XMsense vdd ibias sense vss" "XMsense vdd ibias sense sense"} $base] \
+    ] {
+        catch {lnasize::layout::stage1::loop_lines [write_file [file join $work loop_$name.spice] $text]} message
+        lappend results [regsub {^\S+: } $message ""]
+    }
+    set results
+} -result {{no XMtail} {XMextra is no part that this layout draws} {XMtail nf is '2.5', not a whole number} {XRstart has no l} {XRstart is a sky130_fd_pr__res_generic_po, not one of res_xhigh_po_0p35, res_xhigh_po_0p69, res_xhigh_po_1p41} {XMsense reaches gate, which the loop does not share with the stage} {XMsense has its body on sense; an nMOS of this layout sits on vss}}
+
+test layout-stage1-loop-4 {a divider joint used outside the divider, or a missing schematic, stops the drawing} -body {
+    set schematic [planted joint "XMnbias nbias nbias vss vss" "XMnbias divider2 divider2 vss vss"]
+    list [draw [file join $cases stage1_sizes.tcl] [file join $work joint] $schematic] \
+        [draw [file join $cases stage1_sizes.tcl] [file join $work nowhere] [file join $work missing.spice]]
+} -result [list {1 {stage1 layout: XMnbias reaches divider2 inside the divider, where the layout has no way out}} [list 1 "stage1 layout: cannot read [file join $work missing.spice]"]]
 
 cleanupTests

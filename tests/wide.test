@@ -76,7 +76,7 @@ test wide-copies-5 {a single finger of 1 mm or more stops} -body {
 test wide-copies-6 {the committed schematic holds the device lines that the committed sizes give, without m} -body {
     set sizes [join [lsearch -all -inline -not -regexp [split [text_of [file join $::home designs sky130_2.4 stage1_sizes.tcl]] \n] {^\s*(#|$)}] \n]
     set text [text_of [file join $::home designs sky130_2.4 lna_sky130_stage1.spice]]
-    lmap {part line} {m1 "XM1 drain gate source vss" mirror "XMbias ibias ibias vss vss"} {
+    lmap {part line} {m1 "XM1 drain gate source vss" replica "XMreplica ibias bias vss vss"} {
         set values [dict get $sizes $part]
         set written [lnasize::device::instance $kit [lindex $line 0] {*}[lrange $line 1 end] [dict get $values fingers] [dict get $values width]]
         list [expr {[string first "$written\n" $text] >= 0}] [regexp { m=} $written]
@@ -125,17 +125,32 @@ set drawn [file join $work layout drawn]
 set schematic [file join $work layout lna_sky130_stage1.spice]
 file mkdir [file join $work layout]
 write_file $schematic "[lnasize::writer::stage1 $kit [case_sizes]]\n"
-set status [shell tclsh [file join $layout stage1.tcl] [file join $cases wide_stage1_sizes.tcl] $drawn]
+set status [shell tclsh [file join $layout stage1.tcl] [file join $cases wide_stage1_sizes.tcl] $schematic $drawn]
 
-test wide-layout-1 {M1 in two copies is drawn as two rows of 120 fingers and matches the writer's line in the stand-in LVS} -body {
+test wide-layout-1 {M1 in two copies is drawn as two rows of 120 fingers, the replica's 4 beside the upper, and matches the writer's line in the stand-in LVS} -body {
     set lvs [shell tclsh [file join $layout lvs.tcl] $drawn $schematic [file join $work layout lvs]]
     set shapes [lnasize::layout::stage1::shapes [file join $drawn lna_sky130_stage1.mag]]
     set rows [dict create]
     foreach rect [lnasize::layout::stage1::layer $shapes nmos] {
-        lassign $rect - bottom - top
+        lassign $rect left bottom right top
         if {$top - $bottom == 5000} {
-            dict incr rows $bottom
+            dict lappend rows $bottom [list $left $right]
         }
+    }
+    # fingers less than a micron apart are one device
+    set counts {}
+    foreach bottom [lsort -integer -decreasing [dict keys $rows]] {
+        set runs {}
+        set end ""
+        foreach rect [lsort -integer -index 0 [dict get $rows $bottom]] {
+            lassign $rect left right
+            if {$end eq "" || $left - $end > 1000} {
+                lappend runs 0
+            }
+            lset runs end [expr {[lindex $runs end] + 1}]
+            set end $right
+        }
+        lappend counts $runs
     }
     set fingers 0
     foreach line [split [text_of [file join $work layout lvs layout.spice]] \n] {
@@ -143,8 +158,8 @@ test wide-layout-1 {M1 in two copies is drawn as two rows of 120 fingers and mat
             incr fingers
         }
     }
-    list [lindex $status 0] [dict values $rows] $lvs $fingers
-} -result {0 {120 120} {0 {Final result: Circuits match uniquely.}} 240}
+    list [lindex $status 0] $counts $lvs $fingers
+} -result {0 {{120 4} 120} {0 {Final result: Circuits match uniquely.}} 240}
 
 test wide-layout-2 {a schematic with three copies of M1 fails on netgen's property errors} -body {
     set three [write_file [file join $work layout three.spice] [string map {" m=2\n" " m=3\n"} [text_of $schematic]]]
@@ -167,7 +182,7 @@ test wide-layout-4 {garbled copies are refused by the layout's sizes reader} -bo
 
 test wide-layout-5 {a sizes file without copies reads as one copy of each device} -body {
     set sizes [lnasize::layout::stage1::sizes [file join $cases stage1_sizes.tcl]]
-    list [dict get $sizes m1 copies] [dict get $sizes mirror copies]
+    list [dict get $sizes m1 copies] [dict get $sizes replica copies]
 } -result {1 1}
 
 test wide-sizes-1 {the sizes of a wide M1 carry its copies for the layout, a narrow one's carry none} -body {

@@ -8,7 +8,7 @@ OUT ?= $(ROOT)/build/layout/sky130
 CELL := lna_sky130_stage1
 GDS := $(OUT)/$(CELL).gds
 EXTRACTED := $(OUT)/$(CELL).extracted.spice
-SOURCES := $(HERE)stage1.tcl $(HERE)spiral.tcl $(ROOT)/kits/sky130.tcl $(ROOT)/lib/lnasize/spiral.tcl
+SOURCES := $(HERE)stage1.tcl $(HERE)bias.tcl $(HERE)spiral.tcl $(ROOT)/kits/sky130.tcl $(ROOT)/lib/lnasize/spiral.tcl
 
 .PHONY: stage1 stage1-layout stage1-drc stage1-lvs stage1-extract stage1-spirals
 
@@ -16,8 +16,8 @@ stage1: stage1-drc stage1-lvs stage1-spirals stage1-extract
 
 stage1-layout: $(GDS)
 
-$(GDS): $(SIZES) $(SOURCES)
-	tclsh $(HERE)stage1.tcl $(SIZES) $(OUT)
+$(GDS): $(SIZES) $(SCHEMATIC) $(SOURCES)
+	tclsh $(HERE)stage1.tcl $(SIZES) $(SCHEMATIC) $(OUT)
 
 stage1-drc: $(GDS)
 	echo 'source $(HERE)stage1.tcl; set found [lnasize::layout::stage1::check $(GDS) $(OUT)/drc]; puts $$found; exit [expr {[llength [dict get $$found magic]] + [llength [dict get $$found klayout]] > 0}]' | tclsh

@@ -7,6 +7,10 @@ namespace eval lnasize::layout::extract {
     variable script [file normalize [info script]]
 }
 
+# netlists are read as the drawing reads its schematic
+interp alias {} lnasize::layout::extract::value {} lnasize::layout::stage1::value
+interp alias {} lnasize::layout::extract::subcircuit {} lnasize::layout::stage1::subcircuit
+
 # Inside Magic: loads the stage from folder and leaves each spiral below it
 # as an abstract view that holds only its pins: the square at the outer end
 # of its met5 line, the met4, via4 and met5 square at the end of its
@@ -80,15 +84,6 @@ proc lnasize::layout::extract::spiral_capacitance {folder work} {
     return $result
 }
 
-proc lnasize::layout::extract::value {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpfa])?$} $text -> number unit]} {
-        error "cannot read the value '$text'"
-    }
-    set factor [expr {$unit eq "" ? 1.0 : [dict get $scales [string tolower $unit]]}]
-    expr {$number * $factor}
-}
-
 proc lnasize::layout::extract::capacitance {path} {
     set handle [open $path]
     set lines [split [read $handle] \n]
@@ -125,33 +120,6 @@ exit 0} [list [file join $lnasize::home lib]] [list $script] [list $work] $body]
         }
         error "magic stopped; see $log"
     }
-}
-
-# The lines of one .subckt of a SPICE file, continuations joined.
-proc lnasize::layout::extract::subcircuit {path name} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set text [regsub -all {\n\+} $text " "]
-    set inside 0
-    set found {}
-    set header ""
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
-            set inside 1
-            set header $words
-        } elseif {$inside && $first eq ".ends"} {
-            return [list $header $found]
-        } elseif {$inside && [llength $words] && ![string match {\**} $first]} {
-            lappend found $words
-        }
-    }
-    error "$path holds no complete .subckt $name"
 }
 
 # Writes the project's extraction of the stage in folder to output: Magic's

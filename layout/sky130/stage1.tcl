@@ -1,6 +1,7 @@
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib]
 package require lnasize
 source [file join [file dirname [file normalize [info script]]] spiral.tcl]
+source [file join [file dirname [file normalize [info script]]] bias.tcl]
 
 namespace eval lnasize::layout::stage1 {
     variable cell lna_sky130_stage1
@@ -17,17 +18,20 @@ namespace eval lnasize::layout::stage1 {
     variable uses 0
 }
 
-# Design values: spacing of unrelated metal from a spiral, gap between nets
-# inside the core and between parts, side of a via stack, width of the
-# supply wires, height of the gate bars over the poly contacts, and half
-# the gap between the drain bus and the source plate.
+# Design values: spacing of unrelated metal from a spiral, the spiral
+# check's keep-out, gap between nets inside the core and between parts,
+# side of a via stack, width of the supply wires and of the bias loop's
+# wires, height of the gate bars over the poly contacts, and half the gap
+# between the drain bus and the source plate.
 proc lnasize::layout::stage1::parameters {} {
     set own {
         clearance 20000
+        keep      10000
         gap       1000
         margin    3000
         stack     2000
         supply    8000
+        wire      1000
         bar       800
         split     250
     }
@@ -42,7 +46,8 @@ proc lnasize::layout::stage1::parameters {} {
 # in metres; lines that start with # are comments. Two networks are drawn
 # when the file holds them: the damping across the supply, a MIM array and
 # a poly resistor, and the feed of Ld1 from vdd through a poly resistor to
-# a tank node that a MIM bypasses.
+# a tank node that a MIM bypasses. The devices of the bias loop are not in
+# the file: they are drawn from their lines in the schematic.
 proc lnasize::layout::stage1::sizes {path} {
     if {![file readable $path]} {
         error "cannot read the sizes file $path"
@@ -55,9 +60,9 @@ proc lnasize::layout::stage1::sizes {path} {
         error "$path: not a list of parts with their sizes"
     }
     set wanted {
-        m1 {fingers width l} mirror {fingers width l}
-        input_block {w l} cex1 {w l} output_block {w l} bias_bypass {w l}
-        decoupling {w l count} bias_resistor {l}
+        m1 {fingers width l} replica {fingers width l}
+        input_block {w l} cex1 {w l} output_block {w l}
+        decoupling {w l count} bias_resistor {l} output_shunt {w l}
         lg1 {n w s d} ls1 {n w s d} ld1 {n w s d}
     }
     set optional {damping {w l count} damping_resistor {w l} tank_bypass {w l} feed_resistor {w l}}
@@ -89,7 +94,7 @@ proc lnasize::layout::stage1::sizes {path} {
             }
         }
     }
-    foreach {part key} {m1 fingers mirror fingers decoupling count damping count lg1 n ls1 n ld1 n} {
+    foreach {part key} {m1 fingers replica fingers decoupling count damping count lg1 n ls1 n ld1 n} {
         if {![dict exists $sizes $part]} {
             continue
         }
@@ -99,7 +104,7 @@ proc lnasize::layout::stage1::sizes {path} {
         }
     }
     # copies of a device, written only when there are more than one
-    foreach part {m1 mirror} {
+    foreach part {m1 replica} {
         if {![dict exists $sizes $part copies]} {
             dict set sizes $part copies 1
             continue
@@ -115,6 +120,42 @@ proc lnasize::layout::stage1::sizes {path} {
         dict set sizes $part copies [expr {int(round($copies))}]
     }
     return $sizes
+}
+
+proc lnasize::layout::stage1::value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpfa])?$} $text -> number unit]} {
+        error "cannot read the value '$text'"
+    }
+    set factor [expr {$unit eq "" ? 1.0 : [dict get $scales [string tolower $unit]]}]
+    expr {$number * $factor}
+}
+
+# The lines of one .subckt of a SPICE file, continuations joined.
+proc lnasize::layout::stage1::subcircuit {path name} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set text [regsub -all {\n\+} $text " "]
+    set inside 0
+    set found {}
+    set header ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+            set inside 1
+            set header $words
+        } elseif {$inside && $first eq ".ends"} {
+            return [list $header $found]
+        } elseif {$inside && [llength $words] && ![string match {\**} $first]} {
+            lappend found $words
+        }
+    }
+    error "$path holds no complete .subckt $name"
 }
 
 # Metres to nanometres, refused off the grid.
@@ -206,6 +247,13 @@ proc lnasize::layout::stage1::touches {one other} {
     lassign $one l b r t
     lassign $other l1 b1 r1 t1
     expr {$l <= $r1 && $l1 <= $r && $b <= $t1 && $b1 <= $t}
+}
+
+# whether two rectangles share more than an edge
+proc lnasize::layout::stage1::overlaps {one other} {
+    lassign $one l b r t
+    lassign $other l1 b1 r1 t1
+    expr {$l < $r1 && $l1 < $r && $b < $t1 && $b1 < $t}
 }
 
 proc lnasize::layout::stage1::edge {parts key index} {
@@ -344,19 +392,19 @@ proc lnasize::layout::stage1::island {contact metal} {
     bounds $found
 }
 
-# Wires a generated nMOS that is already placed: every poly contact to a
-# metal1 bar above and below the fingers, both bars to a strap on the west;
-# the drain strips through via1 to a metal2 bus over the upper half of the
-# fingers that leaves to the east; the source strips to a metal2 plate over
-# the lower half that reaches past the guard ring to the south; the guard
-# ring to metal1 on its east side. Strips alternate source and drain from
-# the west, so that with an even count both outer strips are sources.
-# Returns the stacks that reach up: gate and drain and source to metal5,
-# vss to metal4.
-proc lnasize::layout::stage1::transistor {shapes what} {
+# Wires a generated MOS device that is already placed: every poly contact
+# to a metal1 bar above and below the fingers, both bars to a strap on the
+# west; the drain strips through via1 to a metal2 bus over the upper half of
+# the fingers that leaves to the east; the source strips to a metal2 plate
+# over the lower half that reaches past the guard ring to the south; the
+# guard ring to metal1 on its east side. Strips alternate source and drain
+# from the west, so that with an even count both outer strips are sources.
+# Returns the stacks that reach up: gate and drain and source to metal
+# level top, the guard ring's to metal4 or top if lower.
+proc lnasize::layout::stage1::transistor {shapes what {top 5}} {
     set p [parameters]
     dict with p {}
-    set diffusion [bounds [layer $shapes ndiff ndiffc nmos]]
+    set diffusion [bounds [layer $shapes ndiff ndiffc nmos pdiff pdiffc pmos pmoslvt]]
     lassign $diffusion dl db dr dt
     set metal [layer $shapes metal1]
     set strips {}
@@ -377,7 +425,7 @@ proc lnasize::layout::stage1::transistor {shapes what} {
         error "$what: the generator drew no source, drain and gate contacts that can be told apart"
     }
     set strips [lsort -integer -index 0 $strips]
-    lassign [bounds [layer $shapes psubdiff psubdiffcont]] rl rb rr rt
+    lassign [bounds [layer $shapes psubdiff psubdiffcont nsubdiff nsubdiffcont]] rl rb rr rt
     set middle [snap [expr {($db + $dt) / 2.0}]]
     set first [expr {[lindex $strips 0 0] - 200}]
     set last [expr {[lindex $strips end 2] + 200}]
@@ -408,11 +456,11 @@ proc lnasize::layout::stage1::transistor {shapes what} {
     }
     set drain [list [expr {$rr + $gap}] [expr {$middle + $split}] [expr {$rr + $gap + $stack}] $bus_top]
     rect m2 $first [expr {$middle + $split}] [lindex $drain 2] $bus_top
-    stack 2 5 $drain
+    stack 2 $top $drain
     set plate_bottom [expr {$rb - $gap - $stack}]
     set source [list $first $plate_bottom $last [expr {$rb - $gap}]]
     rect m2 $first $plate_bottom $last [expr {$middle - $split}]
-    stack 2 5 $source
+    stack 2 $top $source
 
     # gate bars and strap
     set strap_right [expr {$rl - $gap}]
@@ -433,7 +481,7 @@ proc lnasize::layout::stage1::transistor {shapes what} {
     set gate_low [expr {min($db, $middle - $stack / 2)}]
     set gate_high [expr {max($dt, $middle + $stack / 2)}]
     set gate [list $strap_left $gate_low $strap_right $gate_high]
-    stack 1 5 $gate
+    stack 1 $top $gate
 
     # guard ring to metal1 on its east side, and down to a stack to metal4
     set contact_left [expr {$rr - $contact}]
@@ -442,7 +490,7 @@ proc lnasize::layout::stage1::transistor {shapes what} {
     paint_box m1 $tap
     set vss [list [expr {$rr + $gap}] $plate_bottom [expr {$rr + $gap + $stack}] [expr {$rb - $gap}]]
     rect m1 [lindex $tap 0] $plate_bottom [lindex $vss 0] [lindex $vss 3]
-    stack 1 4 $vss
+    stack 1 [expr {min(4, $top)}] $vss
 
     set all [list [extent $shapes] $drain $source $gate $vss]
     dict create gate $gate drain $drain source $source vss $vss middle $middle \
@@ -668,12 +716,56 @@ proc lnasize::layout::stage1::damper {shapes west vss damps} {
     name damp m4 [lindex $damps 0]
 }
 
+# The output shunt, turned so that its ends face west and east, with its
+# ring centred on the middle of the output block's strip but its bottom no
+# lower than floor: returns the placement's y and the ring's top.
+proc lnasize::layout::stage1::shunt_level {shapes strip floor} {
+    set turned [moved $shapes 90 0 0]
+    lassign [bounds [layer $turned psubdiff psubdiffcont]] - rb - rt
+    set level [expr {max([lindex [centre $strip] 1], $floor + ($rt - $rb) / 2.0)}]
+    set y [snap [expr {$level - ($rb + $rt) / 2.0}]]
+    list $y [expr {$y + $rt}]
+}
+
+# The output shunt east of the out port at height y: its west end on the
+# port on metal4, its east end and its ring on metal4 down to the hub.
+# Returns its footprint.
+proc lnasize::layout::stage1::shunt {shapes out y hub_top} {
+    variable cell
+    set p [parameters]
+    dict with p {}
+    set turned [moved $shapes 90 0 0]
+    lassign [bounds [layer $turned psubdiff psubdiffcont]] ring_left
+    set x [expr {[lindex $out 2] + $gap - $ring_left}]
+    place ${cell}_output_shunt 90 $x $y
+    set turned [moved $shapes 90 $x $y]
+    set ring [bounds [layer $turned psubdiff psubdiffcont]]
+    set ends [lsort -integer -index 0 [ends $turned]]
+    if {[llength $ends] != 2} {
+        error "the output shunt's generator drew [llength $ends] ends, not two"
+    }
+    lassign $ends west east
+    stack 1 4 $west
+    lassign $out ol ob or ot
+    lassign $west l b r t
+    rect m4 [expr {$or - 500}] $b [expr {$l + 500}] $t
+    if {$b < $ob || $t > $ot} {
+        rect m4 $ol [expr {min($b, $ob)}] $or [expr {max($t, $ot)}]
+    }
+    stack 1 4 $east
+    lassign $east l b r t
+    rect m4 $l [expr {$hub_top - 500}] $r $t
+    set area [ring_tap $ring]
+    rect m1 [expr {$r - 500}] $b [lindex $area 2] $t
+    bounds [list [drawn $turned] $area]
+}
+
 # The feed of Ld1: the tank capacitor's top plate, tabbed north, to the
 # outer end p1 of Ld1 on metal5; the feed resistor over the tab, turned so
 # that its ends face west and east, the east end down to the tab, the west
 # end to vdd on metal5 towards the spine, and its guard ring to the spine;
 # the tank capacitor's bottom plate contact to the spine. Returns the vdd
-# wire, which ends at the spine.
+# wire, which ends at the spine, and the resistor's west end.
 proc lnasize::layout::stage1::feed {shapes tank tab p1 spine_left spine_right} {
     variable cell
     set p [parameters]
@@ -713,19 +805,24 @@ proc lnasize::layout::stage1::feed {shapes tank tab p1 spine_left spine_right} {
     rect m1 [expr {[lindex $tap 2] - 500}] [lindex $tap 1] [lindex $area 2] [lindex $tap 3]
     stack 1 4 $tap
     rect m4 [expr {$spine_right - 500}] [lindex $tap 1] [lindex $tap 0] [lindex $tap 3]
-    return $vdd
+    list $vdd $west
 }
 
 # Draws the stage into the edit cell. The floor plan: M1 at the origin with
-# Cex1 beside its gate; Lg1 to the west with its inner end facing the gate;
-# Ls1 below with its outer end under the source; Ld1 above with its inner
-# end over the drain and the output block beside it, and the tank
-# capacitor, when there is one, between the core and Ld1's outer end. The
-# feed network sits under Lg1, the decoupling and damping rows above it. A
-# metal4 spine carries vss from the feed network up between Lg1 and Ld1 to
-# the rows, with vdd on metal5 over it; a metal4 rail under the core joins
-# it to Ls1 and to the bulk taps.
-proc lnasize::layout::stage1::draw {sizes folder} {
+# Cex1 beside its gate and the replica beside its drain; Lg1 to the west
+# with its inner end facing the gate; Ls1 below with its outer end under
+# the source; Ld1 above with its inner end over the drain, the output block
+# beside it and the output shunt beyond the block, and the tank capacitor,
+# when there is one, between the core and Ld1's outer end. The feed network
+# sits under Lg1, the decoupling and damping rows above it. A metal4 spine
+# carries vss from the feed network up between Lg1 and Ld1 to the rows,
+# with vdd on metal5 over it; a metal4 rail under the core joins it to Ls1
+# and to the bulk taps. The bias loop sits east of the output shunt, clear
+# of the spirals, nearest the replica: two metal2 lanes under the core
+# carry bias and ibias from the replica to it, and bias on west to the
+# spine and down it to the bias resistor; vdd comes to it on metal2 from
+# its route to Ld1, over the core.
+proc lnasize::layout::stage1::draw {sizes lines folder} {
     variable cell
     variable spirals
     set p [parameters]
@@ -749,14 +846,14 @@ proc lnasize::layout::stage1::draw {sizes folder} {
 
     # devices, each from the kit's generator
     set devices [dict create]
-    foreach part {m1 mirror} {
+    foreach part {m1 replica} {
         set values [dict get $sizes $part]
         dict set devices $part [generate $parts ${cell}_$part sky130_fd_pr__nfet_01v8 [list \
             w [microns [nm [dict get $values width] "$part finger width"]] \
             l [microns [nm [dict get $values l] "$part length"]] \
             nf [expr {int(round([dict get $values fingers])) / [dict get $values copies]}] guard 1]]
     }
-    foreach part {cex1 input_block output_block bias_bypass decoupling} {
+    foreach part {cex1 input_block output_block decoupling} {
         set values [dict get $sizes $part]
         dict set devices $part [generate $parts ${cell}_$part sky130_fd_pr__cap_mim_m3_1 [list \
             w [microns [nm [dict get $values w] "$part width"]] \
@@ -764,7 +861,8 @@ proc lnasize::layout::stage1::draw {sizes folder} {
     }
     dict set devices bias_resistor [generate $parts ${cell}_bias_resistor sky130_fd_pr__res_xhigh_po_0p69 \
         [list l [microns [nm [dict get $sizes bias_resistor l] "bias resistor length"]]]]
-    foreach {part device} {tank_bypass sky130_fd_pr__cap_mim_m3_1 feed_resistor sky130_fd_pr__res_generic_po} {
+    foreach {part device} {tank_bypass sky130_fd_pr__cap_mim_m3_1 feed_resistor sky130_fd_pr__res_generic_po
+            output_shunt sky130_fd_pr__res_generic_po} {
         if {[dict exists $sizes $part]} {
             set values [dict get $sizes $part]
             dict set devices $part [generate $parts ${cell}_$part $device [list \
@@ -782,6 +880,7 @@ proc lnasize::layout::stage1::draw {sizes folder} {
             w [microns [nm [dict get $values w] "damping resistor width"]] \
             l [microns [nm [dict get $values l] "damping resistor length"]]]]
     }
+    set loop_shapes [loop_devices $parts $lines]
 
     load $cell -silent
 
@@ -809,7 +908,26 @@ proc lnasize::layout::stage1::draw {sizes folder} {
         error "Cex1 and the gate of M1 overlap too little to be joined"
     }
     rect m4 [expr {$top_right - 500}] $low [expr {$gate_left + 500}] $high
-    lassign [bounds [list [dict get $m1 bounds] [dict get $cex1 extent]]] core_left core_bottom core_right core_top
+
+    # Replica of M1's finger east of M1's stacks, in the row of M1's top
+    # copy. Its source joins its guard ring's stack, which reaches metal4
+    # for the hub; its drain leaves east past that stack.
+    if {[dict get $sizes replica copies] != 1} {
+        error "the replica is drawn as one copy, not [dict get $sizes replica copies]"
+    }
+    set shapes [dict get $devices replica]
+    lassign [bounds [layer $shapes psubdiff psubdiffcont]] ring_left
+    set x [expr {[edge $m1 bounds 2] + $margin - ($ring_left - $gap - $stack)}]
+    place ${cell}_replica 0 $x 0
+    set replica [transistor [moved $shapes 0 $x 0] XMreplica 3]
+    lassign [dict get $replica source] - b r t
+    rect m3 [expr {$r - 500}] $b [expr {[edge $replica vss 0] + 500}] $t
+    stack 3 4 [dict get $replica vss]
+    lassign [dict get $replica drain] l b r t
+    set replica_drop [list [expr {$r + $gap}] $b [expr {$r + $gap + $wire}] [expr {$b + $wire}]]
+    rect m3 $l $b [lindex $replica_drop 2] [lindex $replica_drop 3]
+    lassign [bounds [list [dict get $m1 bounds] [dict get $cex1 extent] [dict get $replica bounds] $replica_drop]] \
+        core_left core_bottom core_right core_top
 
     # spiral places
     set relative [spiral_at [dict get $spiral_shapes Lg1] [dict get $geometry Lg1] 270 0 0]
@@ -820,7 +938,16 @@ proc lnasize::layout::stage1::draw {sizes folder} {
     set lg1_y [expr {$middle - $p2_y}]
     set lg1 [spiral_at [dict get $spiral_shapes Lg1] [dict get $geometry Lg1] 270 $lg1_x $lg1_y]
 
-    set hub_top [expr {$core_bottom - $margin}]
+    # Lanes under the core carry ibias from the replica's drain and bias from
+    # its gate east to the loop, bias also west to the spine. The hub drops
+    # so that bias keeps the spiral check's keep-out from the turns of Ls1,
+    # which end the spiral's spacing under the hub.
+    set ibias_top [expr {$core_bottom - $gap}]
+    set ibias_bottom [expr {$ibias_top - $wire}]
+    set bias_top [expr {$ibias_bottom - $gap}]
+    set bias_bottom [expr {$bias_top - $wire}]
+    set hub_top [expr {min($core_bottom - $margin,
+        $bias_bottom + $supply + [nm [dict get $sizes ls1 s] "Ls1 spacing"] - $keep - $gap)}]
     set hub_bottom [expr {$hub_top - $supply}]
     set relative [spiral_at [dict get $spiral_shapes Ls1] [dict get $geometry Ls1] v 0 0]
     set source_x [lindex [centre [dict get $m1 source]] 0]
@@ -832,8 +959,19 @@ proc lnasize::layout::stage1::draw {sizes folder} {
     set drain_width [dict get $geometry Ld1 width]
     set drain_right [edge $m1 drain 2]
     set drain_y [lindex [centre [dict get $m1 drain]] 1]
-    set rise_west [expr {$drain_right + $gap}]
+    set rise_west [expr {max($drain_right, $core_right) + $gap}]
     set p1_floor [expr {$core_top + $clearance}]
+
+    # heights of the output block and the output shunt east of it, and over
+    # both the level of the loop's vdd, which Ld1 keeps clear of
+    set block [mim_at [dict get $devices output_block] east 0 0]
+    lassign [dict get $block extent] - extent_bottom - extent_top
+    set block_y [snap [expr {max($drain_y, $hub_top + $gap + ($extent_top - $extent_bottom) / 2.0) - ($extent_bottom + $extent_top) / 2.0}]]
+    set block [mim_at [dict get $devices output_block] east 0 $block_y]
+    lassign [shunt_level [dict get $devices output_shunt] [dict get $block strip] [expr {$ibias_top + $margin}]] shunt_y shunt_top
+    set block_top [lindex [drawn [moved [dict get $devices output_block] [mim_turn east] 0 $block_y]] 3]
+    set vdd_bottom [expr {max($core_top, $block_top, $shunt_top) + $gap}]
+    set p1_floor [expr {max($p1_floor, $vdd_bottom + $stack + $keep + $gap)}]
     if {[dict exists $devices tank_bypass]} {
         # the tank capacitor over the core, under the outer end of Ld1
         set tank [dict get $devices tank_bypass]
@@ -883,9 +1021,8 @@ proc lnasize::layout::stage1::draw {sizes folder} {
     # output block east of the rise, its top plate tabbed under the rise
     set block [dict get $devices output_block]
     set relative [mim_at $block east 0 0]
-    lassign [dict get $relative extent] - extent_bottom - extent_top
     set x [expr {$drain_x + $drain_width / 2 + $gap - [edge $relative top 0]}]
-    set y [snap [expr {max($drain_y, $hub_top + $gap + ($extent_top - $extent_bottom) / 2.0) - ($extent_bottom + $extent_top) / 2.0}]]
+    set y $block_y
     place ${cell}_output_block [mim_turn east] $x $y
     set block [mim_at $block east $x $y]
     set length [expr {[edge $block top 0] - ($drain_x - $drain_width / 2 + $via4_inset)}]
@@ -893,10 +1030,14 @@ proc lnasize::layout::stage1::draw {sizes folder} {
     lassign [dict get $block strip] strip_left strip_bottom strip_right strip_top
     set out [list [expr {$strip_right - 500}] $strip_bottom [expr {$strip_right + $margin}] $strip_top]
     paint_box m4 $out
+    set shunt [shunt [dict get $devices output_shunt] $out $shunt_y $hub_top]
 
-    # vss rail under the core, joined to Ls1's inner end and the ring of M1
-    lassign [dict get $m1 vss] vss_left vss_bottom vss_right vss_top
-    rect m4 $vss_left $hub_bottom $vss_right [expr {$vss_bottom + 500}]
+    # vss rail under the core, joined to Ls1's inner end and the rings of M1
+    # and the replica
+    foreach device [list $m1 $replica] {
+        lassign [dict get $device vss] l b r -
+        rect m4 $l $hub_bottom $r [expr {$b + 500}]
+    }
 
     # bulk taps of the spirals to the rail and the spine
     foreach name {Lg1 Ls1 Ld1} {
@@ -936,7 +1077,9 @@ proc lnasize::layout::stage1::draw {sizes folder} {
         error "the input block reaches the vss spine"
     }
 
-    # bias resistor under the tab, its upper end to the tab
+    # Bias resistor under the tab, its upper end to the tab. Its lower end
+    # drops on metal2 under its ring and runs to the bias lane under the
+    # spine; its ring ties to the spine.
     set resistor [dict get $devices bias_resistor]
     set ring [bounds [layer $resistor psubdiff psubdiffcont]]
     set feed_x [lindex [centre $feed] 0]
@@ -951,62 +1094,25 @@ proc lnasize::layout::stage1::draw {sizes folder} {
     lassign $ends lower upper
     stack 1 4 $upper
     rect m4 {*}[lrange $upper 0 2] [expr {[edge $input top 1] + 500}]
-    stack 1 4 $lower
     set resistor_ring [bounds [layer $resistor psubdiff psubdiffcont]]
-
-    # mirror under the resistor, diode-connected by a metal4 bridge
-    set mirror [dict get $devices mirror]
-    set ring [bounds [layer $mirror psubdiff psubdiffcont]]
-    set x [expr {$feed_x - [lindex [centre $ring] 0]}]
-    set y [expr {[lindex $resistor_ring 1] - $gap - $stack - $margin - [lindex $ring 3]}]
-    set mirror [parallel ${cell}_mirror $mirror [dict get $sizes mirror copies] $x $y Mbias]
-    lassign [dict get $mirror ring] - - - mirror_top
-    set bridge_bottom [expr {$mirror_top + $gap}]
-    set bridge_top [expr {$bridge_bottom + $stack}]
-    lassign [dict get $mirror gate] l b r t
-    rect m4 $l $b $r $bridge_top
-    lassign [dict get $mirror drain] l b r t
-    set bridge_right $r
-    rect m4 $l $b $r $bridge_top
+    set spine_x [snap [expr {($spine_left + $spine_right) / 2.0}]]
+    stack 1 2 $lower
     lassign $lower l b r t
-    rect m4 $l $bridge_bottom $r $t
-
-    # bias bypass west of the mirror, below the input block
-    set bypass [dict get $devices bias_bypass]
-    set relative [mim_at $bypass south 0 0]
-    set x [expr {[edge $mirror gate 0] - $margin - $stack - [edge $relative extent 2]}]
-    set y [expr {[edge $input extent 1] - $margin - [edge $relative extent 3]}]
-    place ${cell}_bias_bypass [mim_turn south] $x $y
-    set bypass [mim_at $bypass south $x $y]
-    set tab [tab $bypass east [expr {$stack + $margin}]]
-    lassign $tab l b r t
-    set bridge_left [expr {$r - $stack}]
-    rect m4 $bridge_left $bridge_bottom $bridge_right $bridge_top
-    if {$bridge_bottom < $b || $bridge_top > $t} {
-        rect m4 $bridge_left [expr {min($b + 500, $bridge_bottom)}] $r [expr {max($t - 500, $bridge_top)}]
-    }
-    set ibias_port $tab
-
-    # vss bar under the feed network, with the ties of the mirror and resistor
-    lassign [dict get $bypass strip] strip_left strip_bottom strip_right strip_top
-    set bar_top [expr {min($strip_bottom + 500, [edge $mirror bounds 1] - $gap)}]
-    set bar_bottom [expr {$bar_top - $supply}]
-    rect m4 $strip_left $bar_bottom $spine_right $bar_top
-    rect m4 $strip_left [expr {$bar_top - 500}] $strip_right [expr {$strip_bottom + 500}]
-    foreach pin {source vss} {
-        lassign [dict get $mirror $pin] l b r t
-        rect m4 $l $bar_bottom $r [expr {$b + 500}]
-    }
+    set turn [expr {[lindex $resistor_ring 1] - $gap - $wire}]
+    rect m2 $l $turn $r $t
+    rect m2 $l $turn [expr {$spine_x + $wire / 2}] [expr {$turn + $wire}]
+    rect m2 [expr {$spine_x - $wire / 2}] $turn [expr {$spine_x + $wire / 2}] $bias_top
     set area [ring_tap $resistor_ring]
-    set x [expr {max([lindex $resistor_ring 2], $bridge_right, [lindex [dict get $mirror vss] 2]) + $gap}]
+    set x [expr {[lindex $resistor_ring 2] + $gap}]
     set level [lindex [centre $resistor_ring] 1]
     rect m1 [lindex $area 0] [expr {$level - $stack / 2}] [expr {$x + 500}] [expr {$level + $stack / 2}]
     set area [list $x [expr {$level - $stack / 2}] [expr {$x + $stack}] [expr {$level + $stack / 2}]]
     stack 1 4 $area
-    rect m4 $x $bar_bottom [expr {$x + $stack}] [lindex $area 3]
+    rect m4 $x [lindex $area 1] [expr {$spine_left + 500}] [lindex $area 3]
     if {$x + $stack + $margin > $spine_left} {
         error "the bias resistor's tap reaches the vss spine"
     }
+    set spine_bottom [lindex $area 1]
 
     # decoupling rows above Lg1, the damping network above them
     set east [expr {$spine_left - $margin}]
@@ -1031,14 +1137,17 @@ proc lnasize::layout::stage1::draw {sizes folder} {
     set roof [lindex $vdd_areas end 3]
 
     # spine, and vdd over it to Ld1 or to its feed
-    set spine [list $spine_left $bar_bottom $spine_right [lindex $vss_areas end 3]]
+    set spine [list $spine_left $spine_bottom $spine_right [lindex $vss_areas end 3]]
     paint_box m4 $spine
     if {[dict exists $devices tank_bypass]} {
-        set vdd_route [feed [dict get $devices feed_resistor] $tank $tank_tab [dict get $ld1 p1] $spine_left $spine_right]
+        lassign [feed [dict get $devices feed_resistor] $tank $tank_tab [dict get $ld1 p1] $spine_left $spine_right] vdd_route vdd_end
     } else {
         lassign [dict get $ld1 p1] - p1_bottom - p1_top
         set vdd_route [list $spine_left $p1_bottom [lindex [centre [dict get $ld1 p1]] 0] $p1_top]
         paint_box m5 $vdd_route
+        # the loop's vdd leaves the route east of the spine
+        set vdd_end [list [expr {$spine_right + $gap}] $p1_bottom [expr {$spine_right + $gap + $stack}] [expr {$p1_bottom + min($stack, $p1_top - $p1_bottom)}]]
+        stack 2 5 $vdd_end
     }
     set column [list $spine_left [lindex $vdd_route 1] $spine_right $roof]
     paint_box m5 $column
@@ -1049,25 +1158,71 @@ proc lnasize::layout::stage1::draw {sizes folder} {
         join45 $area $landing
     }
 
+    # the bias loop east of the output shunt, where it keeps the clearance
+    # from the spirals, nearest the replica
+    set plan [loop_plan $lines $loop_shapes]
+    set pads [lmap spiral [list $lg1 $ls1 $ld1] {grow [dict get $spiral p2] $margin}]
+    set obstacles $pads
+    foreach spiral [list $lg1 $ls1 $ld1] {
+        lappend obstacles [grow [bounds [list [dict get $spiral body] [dict get $spiral p1]]] $clearance]
+    }
+    lassign [dict get $taps Ld1] l b r t
+    set riser [grow [list $l [expr {$hub_top - 500}] $r $b] $margin]
+    lassign [loop_place $plan $obstacles $riser [expr {max([lindex $shunt 2], [lindex $out 2]) + $margin}] \
+        [expr {$hub_top + $margin}] [lindex $replica_drop 0] $bias_bottom] dx dy
+    set loop [loop_draw $plan $loop_shapes $dx $dy $hub_top $pads]
+    set straps_right [lindex [bounds [dict get $loop straps]] 2]
+    if {$straps_right > $rail_right} {
+        rect m4 [expr {$rail_right - 500}] $hub_bottom $straps_right $hub_top
+    }
+
+    # lanes from the replica and vdd from its route to the loop's columns
+    set entries [dict get $loop entries]
+    lassign [dict get $replica gate] l - r gate_low
+    lassign [column_of [list $l 0 $r 0] $wire] l r
+    rect m3 $l $bias_bottom $r [expr {$gate_low + 500}]
+    stack 2 3 [list $l $bias_bottom $r $bias_top]
+    lassign $replica_drop l - r t
+    rect m3 $l $ibias_bottom $r $t
+    stack 2 3 [list $l $ibias_bottom $r $ibias_top]
+    set bias_lane [list [expr {$spine_x - $wire / 2}] $bias_bottom [lindex [dict get $entries bias] 1] $bias_top]
+    paint_box m2 $bias_lane
+    rect m2 $l $ibias_bottom [lindex [dict get $entries ibias] 1] $ibias_top
+    lassign $vdd_end l - r t
+    rect m2 $l $vdd_bottom [expr {min($r, $l + $stack)}] $t
+    rect m2 $l $vdd_bottom [lindex [dict get $entries vdd] 1] [expr {$vdd_bottom + $stack}]
+    set arrivals [dict create bias [list $bias_bottom $bias_top] ibias [list $ibias_bottom $ibias_top] \
+        vdd [list $vdd_bottom [expr {$vdd_bottom + $stack}]]]
+    dict for {net entry} $entries {
+        lassign $entry l r track
+        lassign [dict get $arrivals $net] low high
+        lassign $track - b - t
+        rect m3 $l [expr {min($low, $b)}] $r [expr {max($high, $t)}]
+        stack 2 3 [list $l $low $r $high]
+        stack 2 3 [list $l $b $r $t]
+    }
+    name bias m2 $bias_lane
+
     # ports, in the order of the schematic
     name in m4 $in_port 1
     name out m4 $out 2
     name vdd m5 [list $spine_left [expr {$roof - $supply}] $spine_right $roof] 3
     name vss m4 [lindex $vss_areas 0] 4
-    name ibias m4 $ibias_port 5
+    name ibias m4 [dict get $loop tab] 5
     select clear
 }
 
-# Draws the stage from a sizes file and writes CELL.mag, the spiral cells
-# and CELL.gds into folder.
-proc lnasize::layout::stage1::write {sizes_path folder} {
+# Draws the stage from a sizes file and the bias loop's lines of the
+# schematic, and writes CELL.mag, the spiral cells and CELL.gds into folder.
+proc lnasize::layout::stage1::write {sizes_path schematic_path folder} {
     variable cell
     set sizes [sizes $sizes_path]
+    set lines [loop_lines $schematic_path]
     file mkdir $folder
     foreach suffix {mag gds} {
         file delete [file join $folder $cell.$suffix]
     }
-    draw $sizes $folder
+    draw $sizes $lines $folder
     load $cell
     select top cell
     # save with a path would rename the cell after the path
@@ -1155,22 +1310,23 @@ exit 0} [list [file join $lnasize::home lib]] [list $script] [list $gds]]
     dict create magic $magic klayout $klayout
 }
 
-# From a shell: tclsh stage1.tcl SIZES FOLDER, which runs this file in Magic.
+# From a shell: tclsh stage1.tcl SIZES SCHEMATIC FOLDER, which runs this
+# file in Magic.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh [info script] SIZES FOLDER"
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh [info script] SIZES SCHEMATIC FOLDER"
         exit 2
     }
-    lassign [lmap path $argv {file normalize $path}] sizes folder
+    lassign [lmap path $argv {file normalize $path}] sizes schematic folder
     file mkdir $folder
     set log [file join $folder stage1.log]
     set script [format {lappend auto_path %s
 source %s
-if {[catch {lnasize::layout::stage1::write %s %s} problem]} {
+if {[catch {lnasize::layout::stage1::write %s %s %s} problem]} {
     puts "FAILED: $problem"
     exit 1
 }
-exit 0} [list [file join $lnasize::home lib]] [list [file normalize [info script]]] [list $sizes] [list $folder]]
+exit 0} [list [file join $lnasize::home lib]] [list [file normalize [info script]]] [list $sizes] [list $schematic] [list $folder]]
     set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     if {[catch {exec magic -dnull -noconsole -rcfile $rc >& $log << $script}]} {
         set handle [open $log]
