@@ -23,7 +23,8 @@ through two matched nMOS followers, compares them in a pMOS-LVT pair with an nMO
 mirror load, and drives the gate node from the pair's output. A 0.81 pF MIM from
 ``ibias`` to the gate node splits the loop's poles, with the replica as its second
 stage. A poly resistor and two diodes bias the followers and the pair's tail and
-start the loop. The network draws about 27 uA besides the reference.
+start the loop. The study of the loop, ``studies/bias/results.md``, found that the
+network draws at most 27 uA besides the reference.
 
 =================  ==============================================================
 Part               Size
@@ -53,14 +54,15 @@ in       input      RF input, 50 ohm, AC-coupled inside the stage
 out      output     RF output into 50 ohm, AC-coupled inside the stage
 vdd      supply     1.8 V, 1.62 to 1.98 V
 vss      ground     ground and substrate
-ibias    input      100 uA reference current, 90 to 110 uA
+ibias    input      100 uA reference current, 90 to 110 uA, sunk by the replica at
+                    0.8 of vdd, at least 0.3 V below vdd
 =======  =========  =============================================================
 
 Results after extraction
 ------------------------
 
 The figures below are from ``signoff run signoff/lna_sky130.toml`` in ``.ci/run``
-on a clean clone of commit ``bd8919c``, on the project's own extraction of the
+on a clean clone of commit ``8cb1b96``, on the project's own extraction of the
 layout. S11, NF over the band, gain and power are the worst of the reference
 current at 0.9 and 1.1 times nominal. The NF at the band centre is at the nominal
 reference current, beside the sizer's prediction for that corner.
@@ -69,20 +71,39 @@ reference current, beside the sizer's prediction for that corner.
 Corner      S11 worst  NF at the   Predicted   NF worst    Gain       Power
             (dB)       centre (dB) NF (dB)     (dB)        least (dB) most (mW)
 ==========  =========  ==========  ==========  ==========  =========  ===========
-tt          -27.26     2.77        2.64        2.85        5.29       3.77
-slow_hot    -23.12     4.31        4.09        4.44        2.99       2.67
-fast_cold   -18.22     1.51        1.45        1.54        7.46       5.69
+tt          -25.34     2.63        2.52        2.71        6.66       4.91
+slow_hot    -25.92     3.87        3.69        3.98        5.14       4.19
+fast_cold   -18.46     1.54        1.47        1.58        8.32       5.70
 ==========  =========  ==========  ==========  ==========  =========  ===========
 
-The stage's own rows are S11 at most -10 dB and NF within 0.5 dB of the prediction,
-and both hold at every corner. The NF over the band exceeds 4 dB at slow_hot. That
-row is printed as a stretch row for the stage, and the amplifier's locked 4 dB row
-stands pending until stages 2 and 3 follow (design review 13).
+Every row of the stage holds at every corner. The NF over the band at slow_hot with
+the reference at 0.9 is 3.98 dB, where the stage on its plain mirror read 4.40 dB
+in the CI run of ``d1d6196``.
+
+The bias figures come from the same run. The stage current is the supply current
+less the reference, so it holds M1 and the loop's own current of about 27 uA.
+
+==========  ===========================  ==========  ==========  ==========
+Corner      Stage current at 0.9, 1.0    Headroom    Regulation  Phase
+            and 1.1 times the reference  least (V)   worst (mV)  margin
+            (mA)                                                 least (deg)
+==========  ===========================  ==========  ==========  ==========
+tt          2.183, 2.402, 2.620          0.359       0.67        73.1
+slow_hot    2.070, 2.275, 2.477          0.323       1.46        75.8
+fast_cold   2.302, 2.536, 2.767          0.396       0.32        68.5
+==========  ===========================  ==========  ==========  ==========
+
+The stage current at the nominal reference spreads by 1.115 from slow_hot to
+fast_cold. The stage on its plain mirror spread M1's current by 1.77. The loop's
+margin is measured with 1 pF added on ``ibias``, and its loop gain reproduces the
+closed-loop impedance at ``ibias`` within 0.30 dB at every corner.
 
 With a supply wire of 0.2 to 1 nH between ``vdd`` and an ideal supply, the worst S11
-is -18.65 dB, the least mu over 0.1 to 20 GHz is 1.0004, the gain changes by at most
-0.058 dB and the NF by at most 0.006 dB, and the output swings by at most 0.0041 mV
-100 to 120 ns after a power-up through the wire.
+is -18.93 dB, the least mu over 0.1 to 20 GHz is 1.037, the gain changes by at most
+0.057 dB and the NF by at most 0.004 dB. After a 5 ns power-up through the wire the
+stage current settles within 1 % of its operating point and the output then swings
+by at most 0.0001 mV. After a 20 us power-up the current ends within 0.00001 % of
+its operating point.
 
 Corner crossings
 ----------------
