@@ -1,6 +1,5 @@
 namespace eval lnasize::spice {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    variable started 0
     # tolerances of every run, the same as signoff's [spice] options
     variable options "reltol=1e-5 abstol=1e-14 vntol=1e-8"
     variable failures {(?i)^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such command|not a valid .* line|^undefined parameter|unable to open|too (few|many) parameters for subcircuit|singular matrix|gmin stepping failed|source stepping failed|no convergence}
@@ -77,8 +76,6 @@ proc lnasize::spice::for_ngspice {kit text} {
 proc lnasize::spice::run {folder deck {extra {}}} {
     variable failures
     variable number
-    variable started
-    incr started
     file mkdir $folder
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10"

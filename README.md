@@ -1,6 +1,6 @@
 # lnasize
 
-`lnasize` sizes inductively degenerated low-noise amplifiers on the open process kits, writes their ngspice netlists and testbenches, predicts their noise figure and proves the prediction in ngspice. It is written in Tcl 8.6. This release sizes, draws and signs off the input stage of the SKY130 amplifier at 2.4 GHz: a common-source device with a gate spiral, a source spiral and a gate-source MIM, noise-matched and power-matched to 50 ohm together.
+`lnasize` sizes inductively degenerated low-noise amplifiers on the open process kits, writes their ngspice netlists and testbenches, predicts their noise figure and proves the prediction in ngspice. It is written in Tcl 8.6. This release sizes, draws and signs off the input stage of the SKY130 amplifier at 2.4 GHz: a common-source device with a gate spiral, a source spiral and a gate-source MIM, noise-matched and power-matched to 50 ohm together, biased by a replica of its own finger whose drain a small loop holds at 0.8 of vdd.
 
 ## Tools
 
