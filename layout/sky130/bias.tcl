@@ -175,17 +175,9 @@ proc lnasize::layout::stage1::loop_frame {name shapes} {
     return $frame
 }
 
-# The bounds of a part's drawn layers. extent also counts Magic's
-# checkpaint, which reaches several microns past them; the stage's other
-# parts are placed with that room, and the loop packs to the drawn layers.
+# The bounds of a part's drawn layers, to which the loop packs.
 proc lnasize::layout::stage1::drawn {shapes} {
-    set all {}
-    dict for {name list} [dict get $shapes rects] {
-        if {$name ni {checkpaint properties}} {
-            lappend all {*}$list
-        }
-    }
-    bounds $all
+    extent $shapes {checkpaint properties}
 }
 
 # The column of width wide centred on the middle of area's x span, as

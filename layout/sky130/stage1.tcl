@@ -326,10 +326,13 @@ proc lnasize::layout::stage1::moved {shapes orient x y} {
     dict create rects $rects labels $labels
 }
 
-proc lnasize::layout::stage1::extent {shapes} {
+# The bounds of a part's layers but those named in skip. By default they
+# include Magic's checkpaint, which reaches several microns past the drawn
+# layers; the stage's parts are placed with that room.
+proc lnasize::layout::stage1::extent {shapes {skip properties}} {
     set all {}
     dict for {name list} [dict get $shapes rects] {
-        if {$name ni {checkpoint properties}} {
+        if {$name ni $skip} {
             lappend all {*}$list
         }
     }
