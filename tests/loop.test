@@ -8,20 +8,12 @@ file delete -force $runs
 
 # a copy of the design with the compensation MIM's sides scaled
 proc compensated {scale} {
-    set folder [file join $::runs design-$scale]
-    file mkdir $folder
-    foreach path [glob [file join $::design *.*]] {
-        file copy -force $path $folder
-    }
-    set path [file join $folder lna_sky130_stage1.spice]
-    set text [lnasize::stage1::read_file $path]
-    if {![regexp -line {^(Xcompensation .* w=)(\S+) l=(\S+)$} $text line head w l]} {
-        error "the schematic has no Xcompensation line"
-    }
-    set handle [open $path w]
-    puts $handle [string map [list $line "$head[expr {$w * $scale}] l=[expr {$l * $scale}]"] $text]
-    close $handle
-    return $folder
+    edited $::design [file join $::runs design-$scale] lna_sky130_stage1.spice [list apply {{scale text} {
+        if {![regexp -line {^(Xcompensation .* w=)(\S+) l=(\S+)$} $text line head w l]} {
+            error "the schematic has no Xcompensation line"
+        }
+        string map [list $line "$head[expr {$w * $scale}] l=[expr {$l * $scale}]"] $text
+    }} $scale]
 }
 
 proc margin {folder name} {

@@ -8,20 +8,12 @@ file delete -force $runs
 
 # a copy of the design whose gate feed resistor is scale times as long
 proc slowed {scale} {
-    set folder [file join $::runs design-$scale]
-    file mkdir $folder
-    foreach path [glob [file join $::design *.*]] {
-        file copy -force $path $folder
-    }
-    set path [file join $folder lna_sky130_stage1.spice]
-    set text [lnasize::stage1::read_file $path]
-    if {![regexp -line {^(XRbias .* l=)(\S+)$} $text line head length]} {
-        error "the schematic has no XRbias line"
-    }
-    set handle [open $path w]
-    puts $handle [string map [list $line $head[expr {$length * $scale}]] $text]
-    close $handle
-    return $folder
+    edited $::design [file join $::runs design-$scale] lna_sky130_stage1.spice [list apply {{scale text} {
+        if {![regexp -line {^(XRbias .* l=)(\S+)$} $text line head length]} {
+            error "the schematic has no XRbias line"
+        }
+        string map [list $line $head[expr {$length * $scale}]] $text
+    }} $scale]
 }
 
 proc powerup {folder name} {
@@ -31,18 +23,12 @@ proc powerup {folder name} {
 # the design with its 5 ns power-up bench also writing the stage current's
 # distance from its operating point over time
 proc traced {} {
-    set folder [file join $::runs design-traced]
-    file mkdir $folder
-    foreach path [glob [file join $::design *.*]] {
-        file copy -force $path $folder
-    }
-    set path [file join $folder stage1_powerup.sp]
-    set text [lnasize::stage1::read_file $path]
-    set text [string map [list "print final_error_pct\n" "print final_error_pct\nset wr_singlescale\nwrdata error.txt error\n"] $text]
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
-    return $folder
+    edited $::design [file join $::runs design-traced] stage1_powerup.sp {apply {{text} {
+        if {[string first "print final_error_pct\n" $text] < 0} {
+            error "the power-up bench prints no final_error_pct"
+        }
+        string map [list "print final_error_pct\n" "print final_error_pct\nset wr_singlescale\nwrdata error.txt error\n"] $text
+    }}}
 }
 
 test powerup-settle-1 {the settling time against the last time, read from the waveform here, that the stage current is 1 % or more from its operating point} -body {

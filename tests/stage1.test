@@ -103,28 +103,21 @@ test stage1-s11-1 {the predicted S11 at tt against the ngspice sp bench} -body {
 # Ls1 as its lumped model at tt, written out with ideal elements, with its
 # inductance scaled, in place of its inductor2 line
 proc lumped {scale} {
-    set text [lnasize::stage1::read_file [file join $::design lna_sky130_stage1.spice]]
-    if {![regexp -line {^XLs1 (\S+) (\S+) (\S+) inductor2 w=(\S+) s=(\S+) d=(\S+) nr_r=(\S+)$} $text line p1 p2 bulk w s d n]} {
-        error "the schematic has no Ls1 line"
-    }
-    set model [lnasize::spiral::model $::kit $::tt $n $w $s $d [dict get $::band centre]]
-    set elements [join [list \
-        "RLs1 $p1 ls1_series [dict get $model Rac]" \
-        "LLs1 ls1_series $p2 [expr {[dict get $model L] * $scale}]" \
-        "CLs1 $p1 $p2 [dict get $model Cs]" \
-        "COx1 $p1 ls1_substrate [dict get $model Cox]" \
-        "COx2 $p2 ls1_substrate [dict get $model Cox]" \
-        "CSub ls1_substrate $bulk [dict get $model Csub]" \
-        "RSub ls1_substrate $bulk [dict get $model Rsub]"] \n]
-    set folder [file join $::runs lumped-$scale]
-    file mkdir $folder
-    foreach bench [glob [file join $::design *.sp]] {
-        file copy -force $bench $folder
-    }
-    set handle [open [file join $folder lna_sky130_stage1.spice] w]
-    puts $handle [string map [list $line $elements] $text]
-    close $handle
-    return $folder
+    edited $::design [file join $::runs lumped-$scale] lna_sky130_stage1.spice [list apply {{scale text} {
+        if {![regexp -line {^XLs1 (\S+) (\S+) (\S+) inductor2 w=(\S+) s=(\S+) d=(\S+) nr_r=(\S+)$} $text line p1 p2 bulk w s d n]} {
+            error "the schematic has no Ls1 line"
+        }
+        set model [lnasize::spiral::model $::kit $::tt $n $w $s $d [dict get $::band centre]]
+        set elements [join [list \
+            "RLs1 $p1 ls1_series [dict get $model Rac]" \
+            "LLs1 ls1_series $p2 [expr {[dict get $model L] * $scale}]" \
+            "CLs1 $p1 $p2 [dict get $model Cs]" \
+            "COx1 $p1 ls1_substrate [dict get $model Cox]" \
+            "COx2 $p2 ls1_substrate [dict get $model Cox]" \
+            "CSub ls1_substrate $bulk [dict get $model Csub]" \
+            "RSub ls1_substrate $bulk [dict get $model Rsub]"] \n]
+        string map [list $line $elements] $text
+    }} $scale]
 }
 
 test stage1-halved-1 {the predicted S11 of the copy with Ls1 halved against ngspice at tt} -body {

@@ -713,7 +713,7 @@ proc lnasize::stage1::draws {kit folder runs} {
         set op [bench $kit $folder stage1_op $corner [file join $runs $name-1.1] {ibias_scale 1.1}]
         set power [expr {[lnasize::spice::value $op power_mw $runs] * 1e-3}]
         set bias [operating $kit $folder $corner [file join $runs $name-1.0]]
-        set reference [expr {[dict get $corner vdd] * 110e-6}]
+        set reference [expr {[dict get $corner vdd] * 1.1 * $lnasize::stage1::reference}]
         dict set result $name [dict create power $power reference $reference id [dict get $bias id]]
     }
     return $result
