@@ -279,3 +279,103 @@ changed plan alone, with short ngspice runs on the kit's tt, ss and ff models.
      - low
      - The plan was corrected, and the replica uses M1's own 5 um finger.
      - none needed
+
+Review of the spiral kinds
+--------------------------
+
+The plan for shielded and stacked spirals (doc/spirals.rst) was reviewed before
+any of them was drawn, from the requirements and the changed plan alone. The
+reviewer rebuilt Lg1 from the stage's figures, ran it in ngspice, and drew
+plain, shielded and stacked copies in Magic through its full rules, its
+extraction and the kit's KLayout deck. The stage itself was not run. Finding C9
+came from the project's own supply sweep on the first stage sized with the new
+spirals.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The stacked model took met4's capacitance alone, while Magic counts
+       met5's fringe over met4 too. Magic gave the drawn stacked Lg1 461 fF
+       against the model's 343 fF, 35 % over, where the plain one is 17 % over.
+       With Magic's figure most of the stack's gain in noise went away.
+     - high
+     - The stacked spiral's oxide capacitance is met4's area and fringe with
+       met5's fringe.
+     - ``spiral-stack-2``, and ``extraction-capacitance-2``, where Magic's
+       capacitance of the stacked cell is 1.12 times the model's.
+   * - C2
+     - The plan did not say whether the rule of self-resonance at 2.5 times
+       the band centre holds for each kind. At Lg1's geometry the shielded
+       spiral resonates at 4.97 GHz and the stacked one at 5.71 GHz.
+     - medium
+     - Each kind is designed with its own model under the same rule, and the
+       report prints every candidate's self-resonance.
+     - ``spiral-design-9``
+   * - C3
+     - With the tap inside the cell, Magic names the substrate node after the
+       shield's net, and with the tap outside it splits the capacitance between
+       two nodes. Reading one named node drops some or all of the spiral's
+       capacitance.
+     - medium
+     - The extraction counts every capacitor on the spiral's own terminals and
+       nothing else, and the tap stays inside the spiral cell.
+     - ``extraction-capacitance-1`` and ``-2``, ``extraction-kind-3``
+   * - C4
+     - The model took the nominal capacitance tables at every corner, while the
+       choice is made at slow_hot, whose cap is high. There the stacked Lg1's
+       noise share is 0.509 with Magic's high-cap table and 0.407 with the
+       nominal one.
+     - medium
+     - Every capacitance per area and length follows the corner's cap, from
+       Magic's extraction style of that cap, in the sizer and in the model
+       include.
+     - ``spiral-cap-1`` and ``-2``, and ``spiral-ngspice-shield-*`` and
+       ``spiral-ngspice-stack-*`` at all three corners
+   * - C5
+     - A choice by noise alone can take a kind that costs the match, the gain
+       or the stability, while Ls1 and Ld1 can gain at most 0.09 dB.
+     - medium
+     - The stage is tuned again with each candidate, which must keep S11 under
+       -12 dB and the gain over 0 dB at every corner. A kind other than plain
+       must lower the NF by 0.05 dB. When the chosen set reads mu under 1 in
+       ngspice, the spiral whose next kind costs the least gives its kind up
+       and the choice runs again.
+     - ``stage1-choice-1`` to ``-6``, ``stage1-blame-1`` and ``-2``,
+       ``stage1-mu-1`` and ``-2``
+   * - C6
+     - Strips cut at 45 degrees along the diagonals break li1's right-angle
+       rule in Magic and li.1 in the KLayout deck.
+     - low
+     - Strip ends are square and stop one slot past the diagonal.
+     - ``spiral-shield-4``, ``layout_spiral-kind-3`` and ``-4``
+   * - C7
+     - A loop check on the strips and the frame alone misses a closed met1
+       ring from the bulk tap, which would add 2.8 ohm to Lg1.
+     - low
+     - The check covers every conductor of the spiral cell, the tap's metal
+       included, alone and joined.
+     - ``layout_spiral-planted-9`` to ``-11``
+   * - C8
+     - The plan did not write out the shield's resistance.
+     - low
+     - doc/spirals.rst gives the strips' closed form and the frame's sixth.
+     - ``spiral-shield-2`` and ``-3``
+   * - C9
+     - With a shielded Lg1, the first sizing under the new rule read mu 0.38 at
+       fast_cold near 1.3 GHz, and ``supply-sweep-fast_cold`` failed. Ld1
+       resonates in series with the 10 pF bypass of its feed below the band,
+       and the 10 ohm feed resistor left that resonance under-damped. The plain
+       Lg1's substrate loss had hidden it.
+     - high
+     - The feed resistor is the characteristic impedance of that resonance,
+       the square root of Ld1 over the bypass, about 22 ohm, which took the
+       same stage to mu 0.98. The sizer also measures mu as in C5 and refuses a
+       written stage under 1.
+     - ``supply-sweep-tt``, ``-slow_hot`` and ``-fast_cold``, ``stage1-mu-2``

@@ -11,9 +11,11 @@ nfet_01v8 whose whole input network, Lg1, Ls1, Cex1 and the input DC block with
 their losses, is matched to 50 ohm. A replica of 4 of M1's 5 um fingers sinks the
 reference current on ``ibias``, and a small loop holds the replica's drain at 0.8 of
 ``vdd`` by driving the common gate node, which feeds M1's gate through a 10 kohm poly
-resistor at the port side of Lg1. M1 then carries 22 times the reference at nearly
+resistor at the port side of Lg1. M1 then carries 22.5 times the reference at nearly
 the same current at every corner. The drain tank Ld1 is fed from ``vdd`` through
-10 ohm of poly and bypassed by 10 pF, the supply is decoupled by 10.4 pF and damped
+22 ohm of poly and bypassed by 10 pF. That resistor is the characteristic impedance
+of Ld1's series resonance with the bypass below the band, which it damps. The
+supply is decoupled by 10.4 pF and damped
 by 80 pF in series with 3 ohm, so that a supply wire of up to 1 nH leaves the stage's
 figures in place, and a 1 kohm poly resistor from ``out`` to ``vss`` gives the output
 a resistive path where the DC block leaves it reflective.
@@ -29,20 +31,28 @@ network draws at most 27 uA besides the reference.
 =================  ==============================================================
 Part               Size
 =================  ==============================================================
-M1                 88 fingers of 5 um, L 0.15 um
+M1                 90 fingers of 5 um, L 0.15 um
 replica            4 fingers of 5 um, L 0.15 um
-Lg1                5.16 nH, 5 turns, w 11.57 um, s 1.6 um, d 88.57 um, Q 5.00 at tt
-Ls1                1.04 nH, 2 turns, w 59.07 um, s 1.6 um, d 100.38 um, Q 8.63 at tt
-Ld1                4.82 nH, 5 turns, w 12.41 um, s 1.6 um, d 81.00 um, Q 5.13 at tt
+Lg1                stacked, 5.06 nH, 5 turns, w 8.80 um, s 1.6 um, d 88.67 um,
+                   Q 6.22 at tt and 4.48 at slow_hot
+Ls1                stacked, 1.16 nH, 2 turns, w 39.34 um, s 1.6 um, d 126.24 um,
+                   Q 10.64 at tt and 7.75 at slow_hot
+Ld1                plain, 4.94 nH, 5 turns, w 12.12 um, s 1.6 um, d 83.57 um,
+                   Q 5.08 at tt and 3.57 at slow_hot
 Cex1               50 fF
 input block        5 pF
-output block       1.08 pF
+output block       1.09 pF
 output shunt       1 kohm
+feed resistor      22 ohm
 compensation       0.81 pF
 =================  ==============================================================
 
-The spirals are met5 with a met4 underpass. The sizing report,
-``designs/sky130_2.4/stage1_report.txt``, gives every other value.
+The spirals are met5 with a met4 underpass. A stacked spiral has met4 under its
+turns as well, joined by via4 (doc/spirals.rst). The sizer took the stacked Lg1
+and Ls1 for the stage's noise figure at slow_hot with the reference at 0.9, and
+gave up a shielded Lg1 whose stage read mu 0.862 at fast_cold. The sizing report,
+``designs/sky130_2.4/stage1_report.txt``, gives every other value, with the three
+candidates of each spiral.
 
 Ports
 -----

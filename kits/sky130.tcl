@@ -92,4 +92,34 @@ set entries {
     damping.sheet         48.2                     libs.tech/combined/continuous/parameters_res_nom.spice {.param sw_rp1 = {48.2+corner_factor*0.0}}
     met5.substrate.area   6.32e-6                  libs.tech/magic/sky130A.tech           {defaultareacap     allm5 metal5 6.32}
     met5.substrate.fringe 38.85e-12                libs.tech/magic/sky130A.tech           {defaultperimeter   allm5 metal5 38.85}
+    li.sheet              12.3                     libs.tech/combined/continuous/parameters_res_nom.spice {.param sw_rl1 = {12.3+corner_factor*0.0}}
+    li.sheet.high         14.8                     libs.tech/combined/continuous/parameters_res_high.spice {.param sw_rl1 = {12.3+corner_factor*2.5}}
+    li.sheet.low          9.6                      libs.tech/combined/continuous/parameters_res_low.spice {.param sw_rl1 = {12.3+corner_factor*-2.700000000000001}}
+    li.tc1                6.045e-4                 libs.tech/combined/continuous/models_resistors.spice {.param   tc1rl1=   6.045e-4}
+    li.tc2                -3.693e-7                libs.tech/combined/continuous/models_resistors.spice {.param   tc2rl1=  -3.693e-7}
+    li.width.min          0.17e-6                  libs.tech/magic/sky130A.tech           {width *li 170 "Local interconnect width < %d (li.1)"}
+    li.spacing            0.17e-6                  libs.tech/magic/sky130A.tech           {spacing *locali,rli *locali,rli,*obsli 170 touching_ok}
+    met1.sheet            0.124                    libs.tech/combined/continuous/parameters_res_nom.spice {.param sw_sky130_fd_pr__res_generic_m1_rs = {0.124+corner_factor*0.0}}
+    met1.sheet.high       0.143                    libs.tech/combined/continuous/parameters_res_high.spice {.param sw_sky130_fd_pr__res_generic_m1_rs = {0.124+corner_factor*0.01899999999999999}}
+    met1.sheet.low        0.105                    libs.tech/combined/continuous/parameters_res_low.spice {.param sw_sky130_fd_pr__res_generic_m1_rs = {0.124+corner_factor*-0.019000000000000003}}
+    met1.tc1              3.179e-3                 libs.tech/combined/continuous/models_resistors.spice {.param   tc1sky130_fd_pr__res_generic_m1=   3.179e-3}
+    met1.tc2              3.094e-7                 libs.tech/combined/continuous/models_resistors.spice {.param   tc2sky130_fd_pr__res_generic_m1=   3.094e-7}
+    met5.li.area          8.03e-6                  libs.tech/magic/sky130A.tech           {defaultoverlap     allm5 metal5 allli locali 8.03}
+    met5.li.fringe        41.15e-12                libs.tech/magic/sky130A.tech           {defaultsideoverlap allm5 metal5 allli locali 41.15}
+    met4.substrate.area   8.42e-6                  libs.tech/magic/sky130A.tech           {defaultareacap     allm4 metal4 8.42}
+    met4.substrate.fringe 36.68e-12                libs.tech/magic/sky130A.tech           {defaultperimeter   allm4 metal4 36.68}
+    met5.substrate.area.high   7.76e-6             libs.tech/magic/sky130A.tech           {defaultareacap     allm5 metal5 7.76}
+    met5.substrate.area.low    5.56e-6             libs.tech/magic/sky130A.tech           {defaultareacap     allm5 metal5 5.56}
+    met5.substrate.fringe.high 44.91e-12           libs.tech/magic/sky130A.tech           {defaultperimeter   allm5 metal5 44.91}
+    met5.substrate.fringe.low  34.65e-12           libs.tech/magic/sky130A.tech           {defaultperimeter   allm5 metal5 34.65}
+    met5.li.area.high          9.48e-6             libs.tech/magic/sky130A.tech           {defaultoverlap     allm5 metal5 allli locali 9.48}
+    met5.li.area.low           6.97e-6             libs.tech/magic/sky130A.tech           {defaultoverlap     allm5 metal5 allli locali 6.97}
+    met5.li.fringe.high        47.09e-12           libs.tech/magic/sky130A.tech           {defaultsideoverlap allm5 metal5 allli locali 47.09}
+    met5.li.fringe.low         37.24e-12           libs.tech/magic/sky130A.tech           {defaultsideoverlap allm5 metal5 allli locali 37.24}
+    met4.substrate.area.high   10.7e-6             libs.tech/magic/sky130A.tech           {defaultareacap     allm4 metal4 10.7}
+    met4.substrate.area.low    7.28e-6             libs.tech/magic/sky130A.tech           {defaultareacap     allm4 metal4 7.28}
+    met4.substrate.fringe.high 42.40e-12           libs.tech/magic/sky130A.tech           {defaultperimeter   allm4 metal4 42.40}
+    met4.substrate.fringe.low  32.39e-12           libs.tech/magic/sky130A.tech           {defaultperimeter   allm4 metal4 32.39}
+    mim.density.high           2.23e-15            libs.tech/combined/continuous/parameters_cap_high.spice {.param sw_cap_mim_ca = {2e-15+corner_factor*2.299999999999998e-16}}
+    mim.density.low            1.78e-15            libs.tech/combined/continuous/parameters_cap_low.spice {.param sw_cap_mim_ca = {2e-15+corner_factor*-2.2000000000000002e-16}}
 }

@@ -83,6 +83,15 @@ set drawing [magic $folder draw [string map [list @geometries [list $geometries]
     if {[catch {lnasize::layout::spiral::write [pwd] @middle} problem]} {
         puts "TWICE $problem"
     }
+    foreach {name numbers} @geometries {
+        foreach kind {shield stack} {
+            set drawn [lnasize::layout::spiral::write [pwd] {*}$numbers "" $kind]
+            puts "COUNT $drawn [drc_count]"
+        }
+    }
+    if {[catch {lnasize::layout::spiral::write [file join [pwd] refused] @middle spiral_coil coil} problem]} {
+        puts "KIND $problem"
+    }
     lassign {@middle} n w s d
     foreach {name numbers} [list \
         spiral_wide [list $n [expr {$w + 0.01e-6}] $s $d] \
@@ -229,6 +238,21 @@ append planting [magic $folder plant [string map $values {
 }]]
 lappend drc {*}[concat {*}[lmap line [lines_of $planting COUNT] {split $line}]]
 
+# the planted faults of tests/cases, each a copy of the middle spiral drawn in a Magic run of its own
+set faults {frame_closed frame_crossed met1_ring untapped shield_cut stack_novia shield_margin}
+foreach fault $faults {
+    set where [file join $folder $fault]
+    file mkdir $where
+    set output [magic $where $fault "source [list [file join $::home tests cases layout_spiral_$fault.tcl]]
+        puts \"COUNT $fault \[drc_count\]\""]
+    lappend drc {*}[concat {*}[lmap line [lines_of $output COUNT] {split $line}]]
+}
+
+# the check of a planted fault, expected with the kind it was drawn as
+proc fault {name kind} {
+    check [file join $::folder $name spiral_$name.gds] --spiral spiral_$name {*}$::middle $kind
+}
+
 # a copy of the middle spiral with the labels p1 and p2 swapped, read in a Magic run of its own
 file mkdir [file join $folder swapped]
 set handle [open [file join $folder $middle_name.mag]]
@@ -298,12 +322,12 @@ test layout_spiral-ports-1 {the ports are p1, p2 and bulk, in that order, on met
     regexp -all -inline {rlabel (\S+) [-\d ]+ (\S+)\nport (\d+)} $text
 } -match glob -result {* metal5 p1 1 * metal5 p2 2 * metal1 bulk 3}
 
-test layout_spiral-property-1 {the cell carries its name and its four numbers} -body {
+test layout_spiral-property-1 {the cell carries its name, its four numbers and its kind} -body {
     set handle [open [file join $folder spiral_n4_w10_s2_d120.mag]]
     set text [read $handle]
     close $handle
     lindex [regexp -inline -line {^string spiral .*$} $text] 0
-} -result {string spiral cell spiral_n4_w10_s2_d120 n 4 w 10e-6 s 2e-6 d 120e-6}
+} -result {string spiral cell spiral_n4_w10_s2_d120 n 4 w 10e-6 s 2e-6 d 120e-6 kind plain}
 
 test layout_spiral-refused-1 {the generator refuses a spiral that it cannot draw legally} -body {
     join [lines_of $drawing REFUSED] \n
@@ -359,7 +383,7 @@ test layout_spiral-klayout-1 {the kit's KLayout deck finds no marker in any draw
 
 test layout_spiral-check-1 {the check passes on each drawn spiral} -body {
     lmap {name numbers} $geometries {
-        lassign [check [file join $folder $name.gds] --spiral $name {*}$numbers] status output
+        lassign [check [file join $folder $name.gds] --spiral $name {*}$numbers plain] status output
         list $status [regexp -line "^$name: drawn/expected n \[^\n\]*: ok$" $output]
     }
 } -result {{0 1} {0 1} {0 1}}
@@ -371,7 +395,7 @@ test layout_spiral-check-2 {the check passes on all three placed in one parent, 
 
 test layout_spiral-check-3 {a turned placement and wires to p1 and p2 pass} -body {
     lmap parent {parent_turned parent_fed} {
-        lindex [check [file join $folder $parent.gds] --spiral $middle_name {*}$middle] 0
+        lindex [check [file join $folder $parent.gds] --spiral $middle_name {*}$middle plain] 0
     }
 } -result {0 0}
 
@@ -380,62 +404,62 @@ foreach {index key name} {1 w width 2 s spacing 3 d {inner diameter}} {
     foreach {label step status} {one 0.005e-6 0 minus_one -0.005e-6 0 two 0.01e-6 1 minus_two -0.01e-6 1} {
         test layout_spiral-limit-$key-$label "an expected $key off by $label grid step(s) gives status $status" -body {
             set numbers [lreplace $middle $index $index [expr {[lindex $middle $index] + $step}]]
-            lassign [check [file join $folder $middle_name.gds] --spiral $middle_name {*}$numbers] found output
+            lassign [check [file join $folder $middle_name.gds] --spiral $middle_name {*}$numbers plain] found output
             list $found [regexp "FAIL: $name \[\\d.\]+ um drawn" $output]
         } -result [list $status $status]
     }
 }
 
 test layout_spiral-planted-1 {a width drawn two grid steps wide fails} -body {
-    check [file join $folder planted spiral_wide.gds] --spiral spiral_wide {*}$middle
+    check [file join $folder planted spiral_wide.gds] --spiral spiral_wide {*}$middle plain
 } -match glob -result {1 {*spiral_wide: FAIL: width 6.010 um drawn, 6.000 um expected*}}
 
 test layout_spiral-planted-2 {a spacing drawn two grid steps wide fails} -body {
-    check [file join $folder planted spiral_spaced.gds] --spiral spiral_spaced {*}$middle
+    check [file join $folder planted spiral_spaced.gds] --spiral spiral_spaced {*}$middle plain
 } -match glob -result {1 {*spiral_spaced: FAIL: spacing 1.610 um drawn, 1.600 um expected*}}
 
 test layout_spiral-planted-3 {one turn fewer fails} -body {
-    check [file join $folder planted spiral_fewer.gds] --spiral spiral_fewer {*}$middle
+    check [file join $folder planted spiral_fewer.gds] --spiral spiral_fewer {*}$middle plain
 } -match glob -result {1 {*spiral_fewer: FAIL: 2 turns drawn, 3 expected*}}
 
 test layout_spiral-planted-4 {a missing inner via, clean in DRC, fails as open} -body {
-    check [file join $folder novia $middle_name.gds] --spiral $middle_name {*}$middle
+    check [file join $folder novia $middle_name.gds] --spiral $middle_name {*}$middle plain
 } -match glob -result {1 {*FAIL: p1 does not reach p2 through met5, via4 and met4: the spiral is open*}}
 
 test layout_spiral-planted-5 {a met5 bridge between two turns in a parent, clean in DRC, fails} -body {
-    lassign [check [file join $folder parent_bridge.gds] --spiral $middle_name {*}$middle] status output
+    lassign [check [file join $folder parent_bridge.gds] --spiral $middle_name {*}$middle plain] status output
     list $status [regexp {met5 outside the spiral meets its turns} $output] [regexp {met5 path is [\d.]+ squares, the model's} $output]
 } -result {1 1 1}
 
 test layout_spiral-planted-6 {p1 joined to p2 by a parent's wire fails} -body {
-    check [file join $folder parent_joined.gds] --spiral $middle_name {*}$middle
+    check [file join $folder parent_joined.gds] --spiral $middle_name {*}$middle plain
 } -match glob -result {1 {*FAIL: p1 and p2 are joined outside the spiral on met5*}}
 
 test layout_spiral-planted-7 {p1 joined to p2 through via4 arrays on one met4 plate fails} -body {
-    check [file join $folder parent_plate.gds] --spiral $middle_name {*}$middle
+    check [file join $folder parent_plate.gds] --spiral $middle_name {*}$middle plain
 } -match glob -result {1 {*FAIL: p1 and p2 are joined outside the spiral on met4, via4, met5*}}
 
 test layout_spiral-keepout-1 {a met4 ring in the hole of a spiral in a parent fails, as other metal in the keep-out and as a loop} -body {
-    lassign [check [file join $folder parent_ring.gds] --spiral $middle_name {*}$middle] status output
+    lassign [check [file join $folder parent_ring.gds] --spiral $middle_name {*}$middle plain] status output
     list $status [regexp {FAIL: met4 lies 0.000 um from the box of its turns, inside the 10 um keep-out} $output] \
         [regexp {FAIL: met4 closes a loop around the spiral} $output]
 } -result {1 1 1}
 
 test layout_spiral-keepout-2 {a met1 wire across the turns of a spiral fails} -body {
-    check [file join $folder parent_crossing.gds] --spiral $middle_name {*}$middle
+    check [file join $folder parent_crossing.gds] --spiral $middle_name {*}$middle plain
 } -match glob -result {1 {*FAIL: met1 lies 0.000 um from the box of its turns, inside the 10 um keep-out, near*}}
 
 test layout_spiral-keepout-3 {a met1 wire one grid step outside the keep-out passes} -body {
-    lassign [check [file join $folder parent_clear.gds] --spiral $middle_name {*}$middle] status output
+    lassign [check [file join $folder parent_clear.gds] --spiral $middle_name {*}$middle plain] status output
     list $status [line_of $output "$middle_name: keep-out"]
 } -result {0 {spiral_n3_w6_s1p6_d60: keep-out 10 um: clear, the nearest other shape (met1) 10.005 um from the box of its turns}}
 
 test layout_spiral-keepout-4 {a met1 wire one grid step inside the keep-out fails} -body {
-    check [file join $folder parent_close.gds] --spiral $middle_name {*}$middle
+    check [file join $folder parent_close.gds] --spiral $middle_name {*}$middle plain
 } -match glob -result {1 {*FAIL: met1 lies 9.995 um from the box of its turns, inside the 10 um keep-out, near*}}
 
 test layout_spiral-keepout-5 {wires that land on p1 and p2 pass, and are not taken for the nearest other shape} -body {
-    lassign [check [file join $folder parent_fed.gds] --spiral $middle_name {*}$middle] status output
+    lassign [check [file join $folder parent_fed.gds] --spiral $middle_name {*}$middle plain] status output
     list $status [line_of $output "$middle_name: keep-out"]
 } -result {0 {spiral_n3_w6_s1p6_d60: keep-out 10 um: clear, no other shape within 50 um of the box of its turns}}
 
@@ -460,14 +484,14 @@ test layout_spiral-coupling-3 {two offset bars of equal width couple as lnasize:
 } -result 1
 
 test layout_spiral-coupling-4 {two spirals 5 um apart fail on their coupling} -body {
-    lassign [check [file join $folder parent_pair_near.gds] --spiral $middle_name {*}$middle] status output
+    lassign [check [file join $folder parent_pair_near.gds] --spiral $middle_name {*}$middle plain] status output
     set line [line_of $output coupling]
     puts $line
     list $status $line
 } -match glob -result {1 {coupling spiral_n3_w6_s1p6_d60 at (0.000, 0.000) um and spiral_n3_w6_s1p6_d60 at (112.000, 0.000) um: M * pH, L * nH, k -0.05301, over the bound of 0.01: FAIL}}
 
 test layout_spiral-coupling-5 {two spirals 64 um apart still fail on their coupling} -body {
-    lassign [check [file join $folder parent_pair_edge.gds] --spiral $middle_name {*}$middle] status output
+    lassign [check [file join $folder parent_pair_edge.gds] --spiral $middle_name {*}$middle plain] status output
     set line [line_of $output coupling]
     puts $line
     list $status [regexp {k -0.01016, over the bound of 0.01: FAIL$} $line] \
@@ -475,18 +499,18 @@ test layout_spiral-coupling-5 {two spirals 64 um apart still fail on their coupl
 } -result {1 1 1}
 
 test layout_spiral-coupling-6 {two spirals 65 um apart pass, just under the bound} -body {
-    lassign [check [file join $folder parent_pair_apart.gds] --spiral $middle_name {*}$middle] status output
+    lassign [check [file join $folder parent_pair_apart.gds] --spiral $middle_name {*}$middle plain] status output
     set line [line_of $output coupling]
     puts $line
     list $status $line [lindex [split [string trim $output] \n] end]
 } -match glob -result {0 {coupling spiral_n3_w6_s1p6_d60 at (0.000, 0.000) um and spiral_n3_w6_s1p6_d60 at (172.000, 0.000) um: M * pH, L * nH, k -0.00995: ok} {spiral check: 1 of 1 spirals pass}}
 
 test layout_spiral-terminal-1 {p1 and p2 labels swapped fail} -body {
-    check [file join $folder swapped $middle_name.gds] --spiral $middle_name {*}$middle
+    check [file join $folder swapped $middle_name.gds] --spiral $middle_name {*}$middle plain
 } -match glob -result {1 {*FAIL: p1 and p2 are swapped: p1 labels the underpass end and p2 the outer end*}}
 
 test layout_spiral-file-1 {a missing GDS fails} -body {
-    check [file join $folder nothing.gds] --spiral $middle_name {*}$middle
+    check [file join $folder nothing.gds] --spiral $middle_name {*}$middle plain
 } -match glob -result {1 {spiral check: FAIL: cannot read *nothing.gds*}}
 
 test layout_spiral-file-2 {a GDS cut in half fails} -body {
@@ -496,27 +520,27 @@ test layout_spiral-file-2 {a GDS cut in half fails} -body {
     set cut [open [file join $folder cut.gds] wb]
     puts -nonewline $cut [string range $bytes 0 [expr {[string length $bytes] / 2}]]
     close $cut
-    check [file join $folder cut.gds] --spiral $middle_name {*}$middle
+    check [file join $folder cut.gds] --spiral $middle_name {*}$middle plain
 } -match glob -result {1 {spiral check: FAIL: cannot read *cut.gds*}}
 
 test layout_spiral-file-3 {a file of text named .gds fails} -body {
     set handle [open [file join $folder text.gds] w]
     puts $handle "not a stream file"
     close $handle
-    check [file join $folder text.gds] --spiral $middle_name {*}$middle
+    check [file join $folder text.gds] --spiral $middle_name {*}$middle plain
 } -match glob -result {1 {spiral check: FAIL: cannot read *text.gds*}}
 
 test layout_spiral-file-4 {an expected cell missing from the GDS fails} -body {
-    check [file join $folder $middle_name.gds] --spiral $middle_name {*}$middle --spiral spiral_other {*}$middle
+    check [file join $folder $middle_name.gds] --spiral $middle_name {*}$middle plain --spiral spiral_other {*}$middle plain
 } -match glob -result {1 {*spiral_other: FAIL: * has no cell spiral_other*}}
 
 test layout_spiral-file-5 {a spiral cell with no expectation fails} -body {
-    check [file join $folder parent_all.gds] --spiral $middle_name {*}$middle
+    check [file join $folder parent_all.gds] --spiral $middle_name {*}$middle plain
 } -match glob -result {1 {spiral check: FAIL: no expectation for the spiral cells spiral_n1_w1p6_s1p6_d4p8, spiral_n4_w10_s2_d120}}
 
 test layout_spiral-file-6 {an expectation line short of a number fails} -body {
     check [file join $folder $middle_name.gds] --expect [file join $::home tests cases layout_spiral-garbled.expect]
-} -match glob -result {1 {spiral check: FAIL: *line 1: an expectation is 'cell n w s d' in metres*}}
+} -match glob -result {1 {spiral check: FAIL: *line 1: an expectation is 'cell n w s d kind' in metres*}}
 
 test layout_spiral-file-7 {an expectation in words fails} -body {
     check [file join $folder $middle_name.gds] --expect [file join $::home tests cases layout_spiral-words.expect]
@@ -527,11 +551,105 @@ test layout_spiral-file-8 {a missing expectation file fails} -body {
 } -match glob -result {1 {spiral check: FAIL: cannot read the expectations *}}
 
 test layout_spiral-file-9 {an expectation that the model refuses fails} -body {
-    check [file join $folder $middle_name.gds] --spiral $middle_name 3 6e-6 1.6e-6 9e-6
+    check [file join $folder $middle_name.gds] --spiral $middle_name 3 6e-6 1.6e-6 9e-6 plain
 } -match glob -result {1 {*FAIL: the expectation is no spiral: spiral turns close the inner hole*}}
 
 test layout_spiral-file-10 {a cell of other shapes under a spiral's name fails} -body {
-    check [file join $folder not_spiral.gds] --spiral not_spiral {*}$middle
+    check [file join $folder not_spiral.gds] --spiral not_spiral {*}$middle plain
 } -match glob -result {1 {not_spiral: FAIL: its shapes are no spiral: no label p1 on layer 72*}}
+
+# the cell of each geometry and kind other than plain
+set kinds [concat {*}[lmap name [dict keys $geometries] {list ${name}_shield shield ${name}_stack stack}]]
+
+test layout_spiral-kind-1 {each geometry is drawn shielded and stacked, named and marked with its kind} -body {
+    lmap {name kind} $kinds {
+        lassign [dict get $geometries [string range $name 0 end-[string length _$kind]]] n w s d
+        set handle [open [file join $folder $name.mag]]
+        set text [read $handle]
+        close $handle
+        expr {[file exists [file join $folder $name.gds]]
+            && [lindex [regexp -inline -line {^string spiral .*$} $text] 0] eq "string spiral cell $name n $n w $w s $s d $d kind $kind"}
+    }
+} -result {1 1 1 1 1 1}
+
+test layout_spiral-kind-2 {the generator refuses a kind that it does not know} -body {
+    lines_of $drawing KIND
+} -result {{spiral kind 'coil' is none of plain, shield, stack}}
+
+test layout_spiral-kind-3 {Magic's full rules find no error in any shielded or stacked spiral} -body {
+    lmap {name kind} $kinds {dict get $drc $name}
+} -result {0 0 0 0 0 0}
+
+test layout_spiral-kind-4 {the kit's KLayout deck finds no marker in any shielded or stacked spiral} -body {
+    set found {}
+    foreach {name kind} $kinds {
+        set report [file join $folder $name.lyrdb]
+        lassign [run klayout -b -r $deck -rd input=[file join $folder $name.gds] -rd report=$report \
+            -rd top_cell=$name -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1] status output
+        set handle [open $report]
+        set text [read $handle]
+        close $handle
+        # the front-end and back-end rules ran, and no item was reported
+        lappend found [list $status [regexp {<name>'?li\.1'?</name>} $text] [regexp {<name>'?via4\.1'?</name>} $text] \
+            [regexp -all {<item>} $text]]
+    }
+    set found
+} -result {{0 1 1 0} {0 1 1 0} {0 1 1 0} {0 1 1 0} {0 1 1 0} {0 1 1 0}}
+
+test layout_spiral-kind-5 {the check reads each kind back and passes each spiral with its own kind} -body {
+    lmap {name kind} $kinds {
+        set numbers [dict get $geometries [string range $name 0 end-[string length _$kind]]]
+        lassign [check [file join $folder $name.gds] --spiral $name {*}$numbers $kind] status output
+        list $status [regexp -line "^$name: drawn/expected n \[^\n\]* um, kind $kind/$kind, R \[^\n\]*: ok$" $output]
+    }
+} -result {{0 1} {0 1} {0 1} {0 1} {0 1} {0 1}}
+
+test layout_spiral-kind-6 {a spiral expected as another kind fails} -body {
+    lmap {name wanted} [list $middle_name shield ${middle_name}_shield stack ${middle_name}_stack plain] {
+        lassign [check [file join $folder $name.gds] --spiral $name {*}$middle $wanted] status output
+        list $status [lindex [regexp -inline -line {FAIL: kind .*$} $output] 0]
+    }
+} -result {{1 {FAIL: kind plain drawn, shield expected}} {1 {FAIL: kind shield drawn, stack expected}} {1 {FAIL: kind stack drawn, plain expected}}}
+
+test layout_spiral-kind-7 {an expectation of a kind that the model does not know fails} -body {
+    check [file join $folder $middle_name.gds] --spiral $middle_name {*}$middle coil
+} -match glob -result {1 {*FAIL: the expectation is no spiral: spiral kind 'coil' is none of plain, shield, stack*}}
+
+test layout_spiral-planted-8 {each planted fault is clean in Magic's full rules} -body {
+    lmap fault $faults {dict get $drc $fault}
+} -result {0 0 0 0 0 0 0}
+
+test layout_spiral-planted-9 {a shield's frame with its gap closed on li1 fails as a loop} -body {
+    fault frame_closed shield
+} -match glob -result {1 {*spiral_frame_closed: FAIL: li of the spiral cell closes a loop around its centre*}}
+
+test layout_spiral-planted-10 {li1 and met1 of a frame, each open in another place, fail as a loop together} -body {
+    lassign [fault frame_crossed shield] status output
+    list $status [regexp {FAIL: (li|met1) of the spiral cell closes a loop} $output] \
+        [regexp {FAIL: li and met1 of the spiral cell close a loop around its centre together} $output]
+} -result {1 0 1}
+
+test layout_spiral-planted-11 {a closed met1 ring from the bulk tap round a plain spiral fails as a loop} -body {
+    fault met1_ring plain
+} -match glob -result {1 {*spiral_met1_ring: FAIL: met1 of the spiral cell closes a loop around its centre*}}
+
+test layout_spiral-planted-12 {a shield without its p+ tap fails} -body {
+    fault untapped shield
+} -match glob -result {1 {*spiral_untapped: FAIL: the shield reaches no p+ tap through licon*}}
+
+test layout_spiral-planted-13 {a shield cut off from its tie corner fails} -body {
+    fault shield_cut shield
+} -match glob -result {1 {*spiral_shield_cut: FAIL: the shield does not reach the bulk pin: * pieces of li1 under the turns are not joined to it*}}
+
+test layout_spiral-planted-14 {a stacked turn without via4 along one side fails, though its corners join met4 to met5} -body {
+    lassign [fault stack_novia stack] status output
+    list $status [regexp -all {FAIL: met4 under the side} $output] \
+        [regexp {FAIL: met4 under the side from \(40\.600, 40\.600\) to \(40\.600, -40\.600\) um has no via4 over [\d.]+ um of it} $output]
+} -result {1 1 1}
+
+test layout_spiral-planted-15 {a shield that reaches 2 um further than the model's fails on its extent} -body {
+    lassign [fault shield_margin shield] status output
+    list $status [regexp -all -line {FAIL: the shield's strips reach 56\.200 um from the centre on its (left|bottom|right|top), where its drawn numbers put their edge at 54\.200 um$} $output]
+} -result {1 4}
 
 cleanupTests

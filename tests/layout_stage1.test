@@ -239,6 +239,17 @@ test layout-stage1-lvs-4 {a spiral with other turns in the schematic fails, thou
     list $code [regexp {lna_sky130_stage1_Lg1 is drawn with n 4, the schematic has 5} $output]
 } -result {1 1}
 
+test layout-stage1-lvs-7 {a spiral of another kind in the schematic fails, though its numbers and nodes match} -body {
+    set schematic [planted kind "d=0.00012 nr_r=4" "d=0.00012 nr_r=4 shield=1"]
+    lassign [lvs $drawn $schematic kind] code output
+    list $code [regexp {lna_sky130_stage1_Lg1 is drawn with kind plain, the schematic has shield} $output]
+} -result {1 1}
+
+test layout-stage1-lvs-8 {a spiral both shielded and stacked in the schematic is refused} -body {
+    set schematic [planted both "d=0.00012 nr_r=4" "d=0.00012 nr_r=4 shield=1 stack=1"]
+    lvs $drawn $schematic both
+} -match glob -result {1 {stand-in lvs: *both.spice: XLg1 has both shield=1 and stack=1}}
+
 test layout-stage1-lvs-5 {a capacitor of another size fails on netgen's property errors} -body {
     set schematic [planted sized "XCex1 gate source sky130_fd_pr__cap_mim_m3_1 w=1e-05" "XCex1 gate source sky130_fd_pr__cap_mim_m3_1 w=1.2e-05"]
     lassign [lvs $drawn $schematic sized] code output
@@ -276,7 +287,7 @@ test layout-stage1-extract-1 {the extraction holds every device and port of the 
     list $code [dict get $netlist ports] [lsort [lmap {key value} $sizes {list $key [format %.4g $value]}]] [lsort $spirals]
 } -result {0 {in out vdd vss ibias} {{{mim bias ibias} 400} {{mim drain out} 225} {{mim feed in} 2500} {{mim gate source} 100} {{mim vdd vss} 5400} {{nfet_01v8 bias} 10} {{nfet_01v8 gate} 120} {{nfet_01v8 ibias} 6} {{nfet_01v8 mirror} 12} {{nfet_01v8 nbias} 16} {{nfet_01v8 target} 6} {{pfet_01v8 pbias} 12} {{pfet_01v8_lvt reference} 24} {{pfet_01v8_lvt sense} 24} {{res_generic_po out vss} 20} {{res_xhigh_po_0p35 nbias vdd} 47} {{res_xhigh_po_0p69 bias feed} 3.45} {{res_xhigh_po_0p69 divider1 divider2} 96} {{res_xhigh_po_0p69 divider1 target} 96} {{res_xhigh_po_0p69 divider2 divider3} 96} {{res_xhigh_po_0p69 divider3 vss} 96} {{res_xhigh_po_0p69 target vdd} 96}} {{XLd1 {vdd drain vss} 3 0} {XLg1 {feed gate vss} 4 0} {XLs1 {source vss vss} 1 0}}}
 
-test layout-stage1-extract-2 {each spiral's metal hangs in halves on a substrate node of its own, tied to its bulk by the model's Rsub and Csub} -body {
+test layout-stage1-extract-2 {each spiral's metal hangs in halves on a substrate node of its own, tied to its bulk by the model's Rsub and Csub, a shielded one's by its Rsub alone} -body {
     set netlist [elements $extracted]
     set kit [lnasize::kit::load sky130]
     set corner [lnasize::kit::corner $kit tt]
@@ -303,10 +314,20 @@ test layout-stage1-extract-2 {each spiral's metal hangs in halves on a substrate
                     [lnasize::layout::extract::value [dict get $element_values value]]]
             }
         }
-        set half [expr {[lnasize::layout::extract::capacitance [file join $work extract lna_sky130_stage1_$spiral.spice]] / 2.0}]
-        set model [lnasize::spiral::model $kit $corner [dict get $values nr_r] [dict get $values w] [dict get $values s] [dict get $values d] $centre]
+        set half [expr {[lnasize::layout::extract::capacitance [file join $work extract lna_sky130_stage1_$spiral.spice] {p1 p2}] / 2.0}]
+        set kind plain
+        foreach flag {shield stack} {
+            if {[dict exists $values $flag] && [dict get $values $flag]} {
+                set kind $flag
+            }
+        }
+        set model [lnasize::spiral::model $kit $corner [dict get $values nr_r] [dict get $values w] [dict get $values s] [dict get $values d] \
+            $centre $kind]
         set wanted [dict create C${spiral}_p1 [list $p1 $half] C${spiral}_p2 [list $p2 $half] \
-            Rsubstrate_$spiral [list $bulk [dict get $model Rsub]] Csubstrate_$spiral [list $bulk [dict get $model Csub]]]
+            Rsubstrate_$spiral [list $bulk [dict get $model Rsub]]]
+        if {$kind ne "shield"} {
+            dict set wanted Csubstrate_$spiral [list $bulk [dict get $model Csub]]
+        }
         if {[lsort [dict keys $branch]] ne [lsort [dict keys $wanted]]} {
             lappend problems "$spiral's substrate node holds [dict keys $branch]"
             continue
@@ -385,12 +406,14 @@ test layout-stage1-sizes-3 {garbled, incomplete and wrong sizes are refused} -bo
         older [string map [list "replica \{fingers 2" "mirror \{fingers 2"] $base] \
         unshunted [regsub -line {^output_shunt .*$} $base ""] \
         replica [string map [list "replica \{fingers 2 " "replica \{fingers 2.5 "] $base] \
+        kindless [string map [list "d 0.0001 kind plain" "d 0.0001"] $base] \
+        coil [string map [list "d 0.00011 kind plain" "d 0.00011 kind coil"] $base] \
     ] {
         catch {lnasize::layout::stage1::sizes [write_file [file join $work $name.tcl] $text]} message
         lappend results [regsub {^\S+: } $message ""]
     }
     set results
-} -result {{not a list of parts with their sizes} {no ld1} {bias_resistor has no l} {cex1 w is '-1e-05', not a size above zero} {cex1 w is 'ten', not a size above zero} {m1 fingers is '24.5', not a whole number} {output_resistor is no part that this layout draws} {damping and damping_resistor come together or not at all} {mirror is no part that this layout draws} {no output_shunt} {replica fingers is '2.5', not a whole number}}
+} -result {{not a list of parts with their sizes} {no ld1} {bias_resistor has no l} {cex1 w is '-1e-05', not a size above zero} {cex1 w is 'ten', not a size above zero} {m1 fingers is '24.5', not a whole number} {output_resistor is no part that this layout draws} {damping and damping_resistor come together or not at all} {mirror is no part that this layout draws} {no output_shunt} {replica fingers is '2.5', not a whole number} {ls1 has no kind, which is one of plain, shield, stack} {ld1 spiral kind 'coil' is none of plain, shield, stack}}
 
 test layout-stage1-sizes-4 {M1 fingers just too narrow for the drain and source vias, or off the grid, stop the drawing} -body {
     set base [text_of [file join $cases stage1_sizes.tcl]]
@@ -478,5 +501,39 @@ test layout-stage1-loop-4 {a divider joint used outside the divider, or a missin
     list [draw [file join $cases stage1_sizes.tcl] [file join $work joint] $schematic] \
         [draw [file join $cases stage1_sizes.tcl] [file join $work nowhere] [file join $work missing.spice]]
 } -result [list {1 {stage1 layout: XMnbias reaches divider2 inside the divider, where the layout has no way out}} [list 1 "stage1 layout: cannot read [file join $work missing.spice]"]]
+
+# The design's sizes and schematic with every spiral of one kind.
+proc kind_copy {kind} {
+    set design [file join $::home designs sky130_2.4]
+    set sizes [join [lsearch -all -inline -not -regexp [split [text_of [file join $design stage1_sizes.tcl]] \n] {^\s*(#|$)}] \n]
+    foreach part {lg1 ls1 ld1} {
+        dict set sizes $part kind $kind
+    }
+    set sizes [write_file [file join $::work sizes_$kind.tcl] [join [lmap {part values} $sizes {list $part $values}] \n]\n]
+    set lines {}
+    foreach line [split [text_of [file join $design lna_sky130_stage1.spice]] \n] {
+        if {[regexp {^XL[gsd]1 .* inductor2 } $line]} {
+            set line "[regsub -all { (shield|stack)=\d+} $line ""] $kind=1"
+        }
+        lappend lines $line
+    }
+    list $sizes [write_file [file join $::work schematic_$kind.spice] [join $lines \n]]
+}
+
+foreach kind {shield stack} {
+    test layout-stage1-kind-$kind "the design with every spiral of kind $kind draws, matches its schematic, is clean in both decks, passes the spiral check and ties every p+ tap to vss" -body {
+        lassign [kind_copy $kind] sizes schematic
+        set folder [file join $work $kind]
+        set expect [file join $work $kind.expect]
+        set copy [file join $folder lna_sky130_stage1.gds]
+        set code [lindex [draw $sizes $folder $schematic] 0]
+        exec tclsh [file join $layout expect.tcl] $schematic > $expect
+        lassign [shell $python [file join $layout spiral_check.py] $copy --expect $expect] check output
+        lassign [ties $copy] - taps
+        set reached [lsort -unique [lmap line [lsearch -all -inline [split $taps \n] "ptap *"] {lindex $line 1}]]
+        list $code [lvs $folder $schematic ${kind}_lvs] [lnasize::layout::stage1::check $copy [file join $work ${kind}_drc]] \
+            $check [lindex [split $output \n] end] [llength [regexp -all -inline -line " kind $kind/$kind, " $output]] $reached
+    } -result {0 {0 {Final result: Circuits match uniquely.}} {magic {} klayout {}} 0 {spiral check: 3 of 3 spirals pass} 3 source,vss}
+}
 
 cleanupTests

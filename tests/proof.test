@@ -15,7 +15,7 @@ test proof-rows-1 {the stage's rows are read from the project's signoff configur
     lmap row [lnasize::proof::rows [file join $::home signoff lna_sky130.toml] lna_sky130_stage1] {
         list [dict get $row name] [dict get $row bench] [dict get $row stretch]
     }
-} -result {{stage1_s11 stage1_sp false} {stage1_nf_prediction stage1_noise false} {stage1_nf stage1_noise true} {stage1_nf_centre stage1_noise true} {stage1_gain stage1_sp true} {stage1_power stage1_op true} {stage1_supply_s11 stage1_supply false} {stage1_supply_mu stage1_supply false} {stage1_supply_gain stage1_supply false} {stage1_supply_nf stage1_supply_noise false} {stage1_ringing stage1_powerup false} {stage1_powerup stage1_powerup false} {stage1_powerup_slow stage1_powerup_slow false} {stage1_headroom stage1_op false} {stage1_budget stage1_op false} {stage1_regulation stage1_op false} {stage1_phase_margin stage1_loop false} {stage1_loop_closure stage1_loop false} {stage1_current stage1_op false}}
+} -result {{stage1_s11 stage1_sp false} {stage1_nf_prediction stage1_noise false} {stage1_nf stage1_noise false} {stage1_nf_centre stage1_noise true} {stage1_gain stage1_sp true} {stage1_power stage1_op true} {stage1_supply_s11 stage1_supply false} {stage1_supply_mu stage1_supply false} {stage1_supply_gain stage1_supply false} {stage1_supply_nf stage1_supply_noise false} {stage1_ringing stage1_powerup false} {stage1_powerup stage1_powerup false} {stage1_powerup_slow stage1_powerup_slow false} {stage1_headroom stage1_op false} {stage1_budget stage1_op false} {stage1_regulation stage1_op false} {stage1_phase_margin stage1_loop false} {stage1_loop_closure stage1_loop false} {stage1_current stage1_op false}}
 
 test proof-rows-2 {a line that does not parse stops the proof with its line number} -body {
     rows_of garbled.toml

@@ -92,6 +92,172 @@ foreach name {tt slow_hot fast_cold} {
     } -result {1 1 1}
 }
 
+foreach kind {shield stack} {
+    foreach name {tt slow_hot fast_cold} {
+        test spiral-ngspice-$kind-$name "impedance and Q of the $kind model against ngspice at $name" -body {
+            set corner [lnasize::kit::corner $kit $name]
+            set model [lnasize::spiral::model $kit $corner 5 11.57e-6 1.6e-6 88.57e-6 $band $kind]
+            lassign [simulated $kind-$name $corner [lnasize::spiral::line Lg1 p1 0 0 5 11.57e-6 1.6e-6 88.57e-6 1 $kind] $band] re im
+            lassign [dict get $model impedance] mre mim
+            list [near $re $mre 1e-3] [near $im $mim 1e-3] [near [expr {$im / $re}] [dict get $model Q] 1e-3]
+        } -result {1 1 1}
+    }
+}
+
+test spiral-ngspice-kinds {the three kinds of one geometry differ in ngspice} -body {
+    set seen {}
+    foreach kind {plain shield stack} {
+        lappend seen [format %.4g [lindex [simulated kinds-$kind $typical [lnasize::spiral::line Lg1 p1 0 0 3 8e-6 2e-6 100e-6 1 $kind] $band] 0]]
+    }
+    llength [lsort -unique $seen]
+} -result 3
+
+test spiral-ngspice-both {a line with both shield=1 and stack=1 stops ngspice} -body {
+    set line "[lnasize::spiral::line Lg1 p1 0 0 3 8e-6 2e-6 100e-6 1 shield] stack=1"
+    simulated both $typical $line $band
+} -returnCodes error -match glob -result {ngspice failed in *}
+
+test spiral-shield-1 {the shield's oxide capacitance against a hand calculation} -body {
+    # 1546 um of met5 8 um wide, outer side 156 um, inner 100 um; 0.8 of
+    # the area over li1 at 8.03 aF/um2, 0.2 over the substrate at 6.32, and
+    # the fringe to li1 at 41.15 aF/um along 4 (156 + 100) um, half at each end
+    set hand [expr {((0.8 * 8.03 + 0.2 * 6.32) * 1546 * 8 + 41.15 * 4 * 256) / 2 * 1e-18}]
+    set plain [expr {(6.32 * 1546 * 8 + 38.85 * 4 * 256) / 2 * 1e-18}]
+    set shielded [lnasize::spiral::model $kit $typical 3 8e-6 2e-6 100e-6 $band shield]
+    list [near [dict get $shielded Cox] $hand 1e-3] [format %.1f [expr {$hand * 1e15}]] [format %.1f [expr {$plain * 1e15}]] [dict get $shielded Csub]
+} -result {1 68.6 59.0 0.0}
+
+test spiral-shield-2 {the shield's closed-form strip resistance against a sum over the drawn strips} -body {
+    # Each drawn strip of the shield picks up current where it lies under
+    # the turns, evenly along its length and in proportion to that length,
+    # and carries it on to the frame. The sum of I^2 R over the strips over
+    # the square of their whole current is the strips' share.
+    set n 5
+    set w 11.57e-6
+    set d 88.57e-6
+    set geometry [lnasize::spiral::shield $n $w 1.6e-6 $d]
+    set half [dict get $geometry half]
+    set outer [expr {[dict get [lnasize::spiral::path $n $w 1.6e-6 $d] outer] / 2}]
+    set current 0.0
+    set loss 0.0
+    foreach strip [dict get $geometry strips] {
+        lassign $strip x0 y0 x1 y1
+        # along the strip: from its inner end to the frame
+        if {$x1 - $x0 > $y1 - $y0} {
+            lassign [list [expr {min(abs($x0), abs($x1))}] [expr {max(abs($x0), abs($x1))}] [expr {$y1 - $y0}]] inner far width
+        } else {
+            lassign [list [expr {min(abs($y0), abs($y1))}] [expr {max(abs($y0), abs($y1))}] [expr {$x1 - $x0}]] inner far width
+        }
+        set low [expr {max($inner, $d / 2)}]
+        set picked [expr {max(0.0, $outer - $low)}]
+        set current [expr {$current + $picked * $width}]
+        set loss [expr {$loss + ($picked * $width) ** 2 * 12.3 / $width * ($picked / 3 + ($far - $outer))}]
+    }
+    set summed [expr {$loss / $current ** 2}]
+    set metals [lnasize::spiral::metals $kit [dict replace $typical temp 30]]
+    set frame [expr {0.124 * 2 * (2 * $half + 4e-6) / 4e-6 / 6}]
+    set closed [expr {[lnasize::spiral::shielding $metals $n $w 1.6e-6 $d] - $frame}]
+    list [near $closed $summed 0.15] [format %.2f $closed] [format %.2f $summed]
+} -result {1 0.49 0.50}
+
+test spiral-shield-3 {the shield's resistance is the strips' and the frame's, and follows the li1 and met1 corners} -body {
+    set metals [lnasize::spiral::metals $kit [dict replace $typical temp 30]]
+    set high [lnasize::spiral::metals $kit [dict replace $typical temp 30 res high]]
+    set typical_ohms [lnasize::spiral::shielding $metals 5 11.57e-6 1.6e-6 88.57e-6]
+    set high_ohms [lnasize::spiral::shielding $high 5 11.57e-6 1.6e-6 88.57e-6]
+    # the frame: met1 at 0.124 ohm/sq, 4 um wide, two halves of twice a
+    # side of 2 (108.595 + 3) + 4 um, each a third of its resistance
+    set frame [expr {0.124 * 2 * 227.19 / 4 / 6}]
+    list [expr {$typical_ohms > $frame && $typical_ohms < 1.5 * $frame}] [format %.2f $frame] \
+        [expr {$high_ohms / $typical_ohms > 1.15 && $high_ohms / $typical_ohms < 1.21}]
+} -result {1 2.35 1}
+
+test spiral-shield-4 {the drawn shield: strips a slot apart across the diagonals, the frame open at its gap} -body {
+    set geometry [lnasize::spiral::shield 3 8e-6 2e-6 100e-6]
+    set strips [dict get $geometry strips]
+    set half [dict get $geometry half]
+    set close 0
+    # every pair of strips: apart by a slot at least, on one axis or both
+    foreach a $strips {
+        lassign $a ax0 ay0 ax1 ay1
+        foreach b $strips {
+            if {$a eq $b} continue
+            lassign $b bx0 by0 bx1 by1
+            set dx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
+            set dy [expr {max($by0 - $ay1, $ay0 - $by1)}]
+            if {max($dx, $dy) < 0.5e-6 - 1e-12} {
+                incr close
+            }
+        }
+    }
+    lassign [lindex [dict get $geometry frame] 2] top_left
+    lassign [lindex [dict get $geometry frame] 3] - - left_right
+    list $close [format %.2f [expr {($top_left - $left_right) * 1e6}]] [format %.2f [expr {$half * 1e6}]] [expr {[llength $strips] > 200}]
+} -result {0 5.00 81.00 1}
+
+test spiral-stack-1 {the stacked spiral's DC resistance at 30 C against a hand calculation} -body {
+    # 1546 um of turns less two cuts of 8 + 2 x 0.4 um: met5 at 27.5 mohm/sq
+    # on 7.91 um beside met4 at 46 mohm/sq on 7.975 um, then met5 alone
+    # over the cuts and the met4 underpass of 4 pitches, 40 um
+    set turns [expr {1546 - 2 * 8.8}]
+    set met5 [expr {0.0275 * $turns / 7.91}]
+    set met4 [expr {0.046 * $turns / 7.975}]
+    set hand [expr {$met5 * $met4 / ($met5 + $met4) + 0.0275 * 17.6 / 7.91 + 0.046 * 40 / 7.975}]
+    set corner [dict replace $typical temp 30]
+    set stacked [lnasize::spiral::model $kit $corner 3 8e-6 2e-6 100e-6 $band stack]
+    set plain [lnasize::spiral::model $kit $corner 3 8e-6 2e-6 100e-6 $band]
+    list [near [dict get $stacked Rdc] $hand 1e-3] [format %.3f $hand] [format %.3f [dict get $plain Rdc]]
+} -result {1 3.607 5.606}
+
+test spiral-stack-2 {the stacked spiral's oxide capacitance is met4's to the substrate with met5's fringe} -body {
+    set hand [expr {(8.42 * 1546 * 8 + (36.68 + 38.85) * 4 * 256) / 2 * 1e-18}]
+    near [dict get [lnasize::spiral::model $kit $typical 3 8e-6 2e-6 100e-6 $band stack] Cox] $hand 1e-3
+} -result 1
+
+test spiral-cap-1 {the oxide capacitance follows the corner's cap, from Magic's style of that cap} -body {
+    set result {}
+    foreach cap {high low} area {7.76 5.56} fringe {44.91 34.65} {
+        set hand [expr {($area * 1546 * 8 + $fringe * 4 * 256) / 2 * 1e-18}]
+        lappend result [near [dict get [lnasize::spiral::model $kit [dict replace $typical cap $cap] 3 8e-6 2e-6 100e-6 $band] Cox] $hand 1e-3]
+    }
+    set high [lnasize::spiral::model $kit [dict replace $typical cap high] 3 8e-6 2e-6 100e-6 $band shield]
+    set low [lnasize::spiral::model $kit [dict replace $typical cap low] 3 8e-6 2e-6 100e-6 $band stack]
+    lappend result [near [dict get $high Cox] [expr {((0.8 * 9.48 + 0.2 * 7.76) * 1546 * 8 + 47.09 * 4 * 256) / 2 * 1e-18}] 1e-3] \
+        [near [dict get $low Cox] [expr {(7.28 * 1546 * 8 + (32.39 + 34.65) * 4 * 256) / 2 * 1e-18}] 1e-3]
+} -result {1 1 1 1}
+
+test spiral-cap-2 {a corner with an unknown cap fails} -body {
+    lnasize::spiral::model $kit [dict replace $typical cap worst] 3 8e-6 2e-6 100e-6 $band
+} -returnCodes error -result {corner tt has cap 'worst': the capacitance tables know typ, high and low}
+
+test spiral-design-9 {every kind that design returns resonates at or above 2.5 times the band centre in its own model} -body {
+    set hot [lnasize::kit::corner $kit slow_hot]
+    set problems {}
+    foreach kind {plain shield stack} {
+        foreach target {1.1e-9 5e-9} {
+            set model [lnasize::spiral::design $kit $typical $target $band $kind]
+            dict with model {}
+            set again [lnasize::spiral::model $kit $typical $n $w $s $d $band $kind]
+            if {[dict get $again srf] < 2.5 * $band || $kind ne [dict get $model kind]} {
+                lappend problems "$kind $target: [dict get $again srf]"
+            }
+        }
+    }
+    set problems
+} -result {}
+
+test spiral-kind-1 {an unknown kind fails} -body {
+    lnasize::spiral::model $kit $typical 3 8e-6 2e-6 100e-6 $band shielded
+} -returnCodes error -result {spiral kind 'shielded' is none of plain, shield, stack}
+
+test spiral-kind-2 {a missing kind in a line fails} -body {
+    lnasize::spiral::line Lg1 a b vss 3 8e-6 2e-6 124e-6 1 ""
+} -returnCodes error -result {spiral kind '' is none of plain, shield, stack}
+
+test spiral-kind-3 {the line of each kind} -body {
+    lmap kind {plain shield stack} {lnasize::spiral::line Lg1 a b vss 3 8e-6 2e-6 124e-6 0 $kind}
+} -result {{XLg1 a b vss inductor2 w=8e-06 s=2e-06 d=0.000124 nr_r=3 sub=0} {XLg1 a b vss inductor2 w=8e-06 s=2e-06 d=0.000124 nr_r=3 sub=0 shield=1} {XLg1 a b vss inductor2 w=8e-06 s=2e-06 d=0.000124 nr_r=3 sub=0 stack=1}}
+
 test spiral-ngspice-sub {sub=0 leaves the oxide and substrate branch out} -body {
     set model [lnasize::spiral::model $kit $typical 3 8e-6 2e-6 100e-6 $band]
     lassign [simulated sub $typical [lnasize::spiral::line Lg1 p1 0 0 3 8e-6 2e-6 100e-6 0] $band] re im

@@ -104,18 +104,22 @@ test stage1-s11-1 {the predicted S11 at tt against the ngspice sp bench} -body {
 # inductance scaled, in place of its inductor2 line
 proc lumped {scale} {
     edited $::design [file join $::runs lumped-$scale] lna_sky130_stage1.spice [list apply {{scale text} {
-        if {![regexp -line {^XLs1 (\S+) (\S+) (\S+) inductor2 w=(\S+) s=(\S+) d=(\S+) nr_r=(\S+)$} $text line p1 p2 bulk w s d n]} {
+        if {![regexp -line {^XLs1 (\S+) (\S+) (\S+) inductor2 w=(\S+) s=(\S+) d=(\S+) nr_r=(\S+)(?: (shield|stack)=1)?$} $text line p1 p2 bulk w s d n kind]} {
             error "the schematic has no Ls1 line"
         }
-        set model [lnasize::spiral::model $::kit $::tt $n $w $s $d [dict get $::band centre]]
-        set elements [join [list \
+        set kind [expr {$kind eq "" ? "plain" : $kind}]
+        set model [lnasize::spiral::model $::kit $::tt $n $w $s $d [dict get $::band centre] $kind]
+        set elements [list \
             "RLs1 $p1 ls1_series [dict get $model Rac]" \
             "LLs1 ls1_series $p2 [expr {[dict get $model L] * $scale}]" \
             "CLs1 $p1 $p2 [dict get $model Cs]" \
             "COx1 $p1 ls1_substrate [dict get $model Cox]" \
             "COx2 $p2 ls1_substrate [dict get $model Cox]" \
-            "CSub ls1_substrate $bulk [dict get $model Csub]" \
-            "RSub ls1_substrate $bulk [dict get $model Rsub]"] \n]
+            "RSub ls1_substrate $bulk [dict get $model Rsub]"]
+        if {[dict get $model Csub] > 0} {
+            lappend elements "CSub ls1_substrate $bulk [dict get $model Csub]"
+        }
+        set elements [join $elements \n]
         string map [list $line $elements] $text
     }} $scale]
 }
@@ -174,5 +178,130 @@ test stage1-report-2 {the report's worst-case power against the op bench at ever
     list [expr {abs($reported / $most - 1) < 0.002 ? "ok" : "reported $reported, measured $most"}] [expr {$place eq $drawing}] \
         [expr {$most <= $share}] [expr {abs($share - 0.519 * 12) < 1e-3}]
 } -result {ok 1 1 1}
+
+# The choice of kind with the stage's figures given by a table of the
+# kinds in place, in place of the tuning and the noise analysis.
+proc chosen_with {table {excluded {}}} {
+    set ::figure_table $table
+    rename lnasize::stage1::tuned saved_tuned
+    proc lnasize::stage1::tuned {kit f design data low geometries} {
+        set key [join [lmap part {lg1 ls1 ld1} {dict get $geometries $part kind}] -]
+        set value [expr {[dict exists $::figure_table $key] ? [dict get $::figure_table $key] : 9.0}]
+        if {$value eq "mismatched"} {
+            return [dict create nf 1.0 s11 -8.0 gain 5.0 problem "S11 -8.0 dB"]
+        }
+        dict create nf $value s11 -20.0 gain 5.0
+    }
+    set options [dict create]
+    foreach part {lg1 ls1 ld1} {
+        foreach kind {plain shield stack} {
+            dict set options $part $kind [dict create kind $kind]
+        }
+    }
+    try {
+        lindex [lnasize::stage1::choose {} 0 {} {} {} $options {lg1 plain ls1 plain ld1 plain} $excluded] 0
+    } finally {
+        rename lnasize::stage1::tuned {}
+        rename saved_tuned lnasize::stage1::tuned
+    }
+}
+
+test stage1-choice-1 {each spiral takes the kind of least NF, whichever kind is least} -body {
+    list [chosen_with {plain-plain-plain 3.0 shield-plain-plain 2.9 stack-plain-plain 3.1 shield-shield-plain 2.95 shield-stack-plain 2.95 shield-plain-shield 2.8 shield-plain-stack 2.85}] \
+         [chosen_with {plain-plain-plain 3.0 shield-plain-plain 3.1 stack-plain-plain 2.9 stack-shield-plain 2.8 stack-stack-plain 2.85 stack-shield-shield 2.9 stack-shield-stack 2.7}]
+} -result {{lg1 shield ls1 plain ld1 shield} {lg1 stack ls1 shield ld1 stack}}
+
+test stage1-choice-2 {plain stays unless another kind lowers the NF by 0.05 dB, just past the margin and just inside it} -body {
+    list [chosen_with {plain-plain-plain 3.0 shield-plain-plain 2.949 stack-plain-plain 3.1}] \
+         [chosen_with {plain-plain-plain 3.0 shield-plain-plain 2.951 stack-plain-plain 3.1}]
+} -result {{lg1 shield ls1 plain ld1 plain} {lg1 plain ls1 plain ld1 plain}}
+
+test stage1-choice-3 {a kind that loses the match is not chosen, however low its NF} -body {
+    chosen_with {plain-plain-plain 3.0 shield-plain-plain mismatched stack-plain-plain 2.9}
+} -result {lg1 stack ls1 plain ld1 plain}
+
+test stage1-choice-4 {no kind that keeps the match stops the sizer with each kind's reason} -body {
+    chosen_with {plain-plain-plain mismatched shield-plain-plain mismatched stack-plain-plain mismatched}
+} -returnCodes error -result {no kind of Lg1 keeps the match and the gain: plain S11 -8.0 dB, shield S11 -8.0 dB, stack S11 -8.0 dB}
+
+test stage1-choice-6 {an excluded kind is passed over for the next, in either order} -body {
+    list [chosen_with {plain-plain-plain 3.0 shield-plain-plain 2.8 stack-plain-plain 2.9} {lg1 {shield unstable}}] \
+         [chosen_with {plain-plain-plain 3.0 shield-plain-plain 2.9 stack-plain-plain 2.8} {lg1 {stack unstable}}] \
+         [chosen_with {plain-plain-plain 3.0 shield-plain-plain 2.9 stack-plain-plain 2.8} {lg1 {stack unstable shield unstable}}]
+} -result {{lg1 stack ls1 plain ld1 plain} {lg1 shield ls1 plain ld1 plain} {lg1 plain ls1 plain ld1 plain}}
+
+test stage1-blame-1 {an unstable stage gives up the kind whose next best costs the least NF, in either order} -body {
+    set figures {
+        lg1 {plain {nf 3.3} shield {nf 3.0} stack {nf 3.1}}
+        ls1 {plain {nf 3.05} shield {nf 3.0} stack {nf 3.2}}
+        ld1 {plain {nf 3.0} shield {nf 3.1} stack {nf 3.2}}
+    }
+    set swapped [dict replace $figures lg1 {plain {nf 3.3} shield {nf 3.0} stack {nf 3.02}}]
+    list [lnasize::stage1::blame {lg1 shield ls1 shield ld1 plain} $figures] \
+         [lnasize::stage1::blame {lg1 shield ls1 shield ld1 plain} $swapped] \
+         [lnasize::stage1::blame {lg1 plain ls1 plain ld1 plain} $figures]
+} -result {ls1 lg1 {}}
+
+test stage1-blame-2 {a kind whose others are all rejected is given up last} -body {
+    set figures {
+        lg1 {plain {nf 3.3 problem {S11 -8 dB}} shield {nf 3.0} stack {nf 3.1 problem {S11 -9 dB}}}
+        ls1 {plain {nf 3.5} shield {nf 3.0} stack {nf 3.2}}
+        ld1 {plain {nf 3.0} shield {nf 3.1} stack {nf 3.2}}
+    }
+    lnasize::stage1::blame {lg1 shield ls1 shield ld1 plain} $figures
+} -result ls1
+
+test stage1-choice-5 {the report lists three candidates of each spiral, marks one of each, and that one is the choice the rule gives} -body {
+    set text [lnasize::stage1::read_file [file join $design stage1_report.txt]]
+    set result {}
+    foreach part {Lg1 Ls1 Ld1} {
+        set rows [regexp -all -inline -line "^(\\*| ) $part +(plain|shield|stack) +\\S+ +\\d+ +\\S+ +\\S+ +\\S+ +\\S+ +\\S+ +\\S+ +(\\S+) +\\S+ +\\S+(  rejected: .*)?$" $text]
+        set marked {}
+        set valid {}
+        foreach {- mark kind nf rejected} $rows {
+            if {$mark eq "*"} {
+                lappend marked $kind
+            }
+            if {$rejected eq ""} {
+                dict set valid $kind $nf
+            }
+        }
+        set best [lindex [lsort -real -stride 2 -index 1 $valid] 0]
+        if {$best ne "plain" && [dict exists $valid plain] && [dict get $valid $best] > [dict get $valid plain] - 0.05} {
+            set best plain
+        }
+        lappend result $part [expr {[llength $rows] / 5}] [llength $marked] [expr {$marked eq $best}]
+    }
+    set result
+} -result {Lg1 3 1 1 Ls1 3 1 1 Ld1 3 1 1}
+
+# least_mu with the sp bench's mu given by a table of corner and scale
+proc least_with {table} {
+    set ::mu_table $table
+    rename lnasize::stage1::bench saved_bench
+    proc lnasize::stage1::bench {kit design_folder bench corner folder parameters} {
+        list mu_min [dict get $::mu_table [dict get $corner name]-[dict get $parameters ibias_scale]]
+    }
+    try {
+        lnasize::stage1::least_mu $::kit {} [file join $::runs least] test
+    } finally {
+        rename lnasize::stage1::bench {}
+        rename saved_bench lnasize::stage1::bench
+    }
+}
+
+test stage1-mu-1 {the least mu over the corners and reference currents, wherever it falls} -body {
+    list [least_with {tt-0.9 1.3 tt-1.1 1.2 slow_hot-0.9 1.4 slow_hot-1.1 1.5 fast_cold-0.9 1.1 fast_cold-1.1 1.05}] \
+         [least_with {tt-0.9 0.95 tt-1.1 1.2 slow_hot-0.9 1.4 slow_hot-1.1 1.5 fast_cold-0.9 1.1 fast_cold-1.1 1.05}]
+} -result {{1.05 fast_cold 1.1} {0.95 tt 0.9}}
+
+test stage1-mu-2 {the report's least mu against the sp bench at the corner and reference it names} -body {
+    set text [lnasize::stage1::read_file [file join $design stage1_report.txt]]
+    if {![regexp -line {least mu from 0.1 to 20 GHz in ngspice ([0-9.]+), at (\w+) with the reference at ([0-9.]+)$} $text -> mu name scale]} {
+        error "the report has no least mu"
+    }
+    set values [lnasize::stage1::bench $kit $design stage1_sp [lnasize::kit::corner $kit $name] [file join $runs mu] [list ibias_scale $scale]]
+    list [expr {abs([dict get $values mu_min] - $mu) < 1e-3}] [expr {$mu >= 1}]
+} -result {1 1}
 
 cleanupTests

@@ -8,7 +8,7 @@ OUT ?= $(ROOT)/build/layout/sky130
 CELL := lna_sky130_stage1
 GDS := $(OUT)/$(CELL).gds
 EXTRACTED := $(OUT)/$(CELL).extracted.spice
-SOURCES := $(HERE)stage1.tcl $(HERE)bias.tcl $(HERE)spiral.tcl $(ROOT)/kits/sky130.tcl $(ROOT)/lib/lnasize/spiral.tcl
+SOURCES := $(HERE)stage1.tcl $(HERE)bias.tcl $(HERE)spiral.tcl $(HERE)rules.tcl $(ROOT)/kits/sky130.tcl $(ROOT)/lib/lnasize/spiral.tcl
 
 .PHONY: stage1 stage1-layout stage1-drc stage1-lvs stage1-extract stage1-spirals
 

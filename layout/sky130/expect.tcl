@@ -1,4 +1,4 @@
-# Writes the spiral layout check's expectations, one line "cell n w s d"
+# Writes the spiral layout check's expectations, one line "cell n w s d kind"
 # for each inductor2 line of the schematic, as the stand-in LVS reads them.
 source [file join [file dirname [file normalize [info script]]] lvs.tcl]
 
@@ -13,5 +13,5 @@ if {![dict size $spirals]} {
     exit 1
 }
 dict for {cell numbers} $spirals {
-    puts [join [list $cell {*}[lmap key {n w s d} {dict get $numbers $key}]]]
+    puts [join [list $cell {*}[lmap key {n w s d kind} {dict get $numbers $key}]]]
 }

@@ -16,7 +16,7 @@ interp alias {} lnasize::layout::extract::subcircuit {} lnasize::layout::stage1:
 # of its met5 line, the met4, via4 and met5 square at the end of its
 # underpass with the met5 pad there, and its bulk pin. Magic then sees the
 # two ends apart, and writes each spiral as a black box. Returns the
-# spirals' numbers, n w s d in metres, by cell name.
+# spirals' numbers, n w s d in metres and the kind, by cell name.
 proc lnasize::layout::extract::abstract {folder} {
     variable cell
     set path [file join $folder $cell.mag]
@@ -31,7 +31,10 @@ proc lnasize::layout::extract::abstract {folder} {
         if {$values eq ""} {
             error "$child below $cell is no spiral cell"
         }
-        set numbers [dict filter $values key n w s d]
+        if {![dict exists $values kind]} {
+            error "$child below $cell carries no spiral kind"
+        }
+        set numbers [dict filter $values key n w s d kind]
         dict set spirals $child $numbers
         set shapes [lnasize::layout::stage1::shapes [file join $folder $child.mag]]
         dict with numbers {}
@@ -61,8 +64,10 @@ proc lnasize::layout::extract::abstract {folder} {
 }
 
 # Inside Magic: Magic's capacitance of each spiral cell alone, in farads,
-# by cell name. Each is the sum of every capacitor that Magic writes for
-# the cell, all of which hang on the spiral's metal.
+# by cell name: the capacitors that Magic writes from the spiral's net,
+# which holds p1 and p2. A cell that holds its tap gives the substrate the
+# name of the tap's net, bulk or a shield's, and a shield's own capacitance
+# to the substrate is no part of the spiral's.
 proc lnasize::layout::extract::spiral_capacitance {folder work} {
     variable cell
     set result [dict create]
@@ -79,20 +84,26 @@ proc lnasize::layout::extract::spiral_capacitance {folder work} {
         ext2spice format ngspice
         ext2spice cthresh 0
         ext2spice -o [file join $work $child.spice]
-        dict set result $child [capacitance [file join $work $child.spice]]
+        dict set result $child [capacitance [file join $work $child.spice] {p1 p2}]
     }
     return $result
 }
 
-proc lnasize::layout::extract::capacitance {path} {
+# The sum of the capacitors of a netlist that join two nets, in farads; with
+# nets named, only those that join one of them to another net.
+proc lnasize::layout::extract::capacitance {path {nets {}}} {
     set handle [open $path]
     set lines [split [read $handle] \n]
     close $handle
     set total 0.0
     foreach line $lines {
-        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value] && $a ne $b} {
-            set total [expr {$total + [value $value]}]
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value] || $a eq $b} {
+            continue
         }
+        if {[llength $nets] && ($a in $nets) == ($b in $nets)} {
+            continue
+        }
+        set total [expr {$total + [value $value]}]
     }
     return $total
 }
@@ -123,12 +134,13 @@ exit 0} [list [file join $lnasize::home lib]] [list $script] [list $work] $body]
 }
 
 # Writes the project's extraction of the stage in folder to output: Magic's
-# capacitance extraction with each spiral as its inductor2 line, sub=0, and
-# the spiral's own metal capacitance, from Magic's extraction of the spiral
-# cell alone, split into halves from each end to a substrate node of that
-# spiral, which reaches the spiral's bulk net through the model's Rsub and
-# Csub. Every element but the kit devices and inductor2 lines is a plain R
-# or C.
+# capacitance extraction with each spiral as its inductor2 line, sub=0 and
+# its kind, and the spiral's own metal capacitance, from Magic's extraction
+# of the spiral cell alone, split into halves from each end to a substrate
+# node of that spiral. The node reaches the spiral's bulk net through the
+# model's Rsub and Csub for a plain or stacked spiral, and through the
+# model's shield resistance, its Rsub, alone for a shielded one. Every
+# element but the kit devices and inductor2 lines is a plain R or C.
 proc lnasize::layout::extract::write {folder output} {
     variable cell
     set folder [file normalize $folder]
@@ -160,8 +172,9 @@ proc lnasize::layout::extract::write {folder output} {
     set spirals [read $handle]
     close $handle
     lassign [subcircuit [file join $work $cell.spice] $cell] header lines
-    # Rsub and Csub follow the metal area alone: the corner and frequency
-    # that the model asks for do not change them.
+    # Rsub and Csub of the substrate follow the metal area alone, and the
+    # frequency that the model asks for changes no branch; a shield's
+    # resistance is its li1 and met1 at tt.
     set kit [lnasize::kit::load sky130]
     set corner [lnasize::kit::corner $kit tt]
     set centre [dict get [lnasize::kit::band 2.4] centre]
@@ -179,14 +192,17 @@ proc lnasize::layout::extract::write {folder output} {
             lassign $words - p1 p2 bulk
             set name [string range $model [string length ${cell}_] end]
             dict with spirals numbers $model {}
-            set model_values [lnasize::spiral::model $kit $corner $n $w $s $d $centre]
+            set model_values [lnasize::spiral::model $kit $corner $n $w $s $d $centre $kind]
             set half [expr {[dict get $spirals capacitance $model] / 2.0}]
-            lappend devices [lnasize::spiral::line $name $p1 $p2 $bulk $n $w $s $d 0]
+            lappend devices [lnasize::spiral::line $name $p1 $p2 $bulk $n $w $s $d 0 $kind]
             lappend wires \
                 "C${name}_p1 $p1 substrate_$name [format %.6g $half]" \
                 "C${name}_p2 $p2 substrate_$name [format %.6g $half]" \
-                "Rsubstrate_$name substrate_$name $bulk [format %.6g [dict get $model_values Rsub]]" \
-                "Csubstrate_$name substrate_$name $bulk [format %.6g [dict get $model_values Csub]]"
+                "Rsubstrate_$name substrate_$name $bulk [format %.6g [dict get $model_values Rsub]]"
+            # the model's shield has no substrate capacitance
+            if {$kind ne "shield"} {
+                lappend wires "Csubstrate_$name substrate_$name $bulk [format %.6g [dict get $model_values Csub]]"
+            }
             lappend found $model
         } elseif {[string match -nocase sky130_fd_pr__* $model]} {
             lappend devices [join $words " "]
@@ -199,7 +215,7 @@ proc lnasize::layout::extract::write {folder output} {
             error "Magic wrote no instance of spiral $model"
         }
     }
-    set text [list "* $cell: Magic's capacitance extraction, each spiral as its inductor2 line with its metal's capacitance to a substrate node of its own" \
+    set text [list "* $cell: Magic's capacitance extraction, each spiral as its inductor2 line with its metal's capacitance to a substrate or shield node of its own" \
         [join $header " "] {*}$devices {*}$wires ".ends $cell"]
     set handle [open $output w]
     puts $handle [join $text \n]

@@ -10,8 +10,9 @@ namespace eval lnasize::layout::lvs {
 # The schematic's spirals and other lines: each inductor2 line becomes an
 # instance of a black box named after the spiral's cell, lna_sky130_stage1_Lg1
 # for XLg1, with pins p1 p2 bulk. Returns the subcircuit's header, the
-# spirals' numbers (n w s d in metres) by cell name, and the lines for
-# netgen, the others with sizes in microns as Magic writes them.
+# spirals' numbers (n w s d in metres and the kind that shield=1 or stack=1
+# gives) by cell name, and the lines for netgen, the others with sizes in
+# microns as Magic writes them.
 proc lnasize::layout::lvs::parse {path} {
     variable cell
     lassign [lnasize::layout::extract::subcircuit $path $cell] header lines
@@ -35,12 +36,29 @@ proc lnasize::layout::lvs::parse {path} {
                     error "$path: [lindex $words 0] has no $key"
                 }
             }
+            set kinds {}
+            foreach kind {shield stack} {
+                if {![dict exists $values $kind]} {
+                    continue
+                }
+                set flag [dict get $values $kind]
+                if {$flag ni {0 1}} {
+                    error "$path: [lindex $words 0] has $kind=$flag, not 0 or 1"
+                }
+                if {$flag} {
+                    lappend kinds $kind
+                }
+            }
+            if {[llength $kinds] > 1} {
+                error "$path: [lindex $words 0] has both shield=1 and stack=1"
+            }
             set name [regsub -nocase {^x} [lindex $words 0] ""]
             set black ${cell}_$name
             dict set spirals $black [dict create n [dict get $values nr_r] \
                 w [lnasize::layout::extract::value [dict get $values w]] \
                 s [lnasize::layout::extract::value [dict get $values s]] \
-                d [lnasize::layout::extract::value [dict get $values d]]]
+                d [lnasize::layout::extract::value [dict get $values d]] \
+                kind [expr {[llength $kinds] ? [lindex $kinds 0] : "plain"}]]
             lappend body "[lindex $words 0] [join $nodes " "] $black"
         } else {
             lappend body [lnasize::spice::for_ngspice $kit [join $words " "]]
@@ -78,6 +96,9 @@ proc lnasize::layout::lvs::spirals {drawn wanted} {
             if {abs($have - $want) * $scale > 0.5} {
                 lappend lines "$name is drawn with $key $have, the schematic has $want"
             }
+        }
+        if {[dict get $drawn $name kind] ne [dict get $numbers kind]} {
+            lappend lines "$name is drawn with kind [dict get $drawn $name kind], the schematic has [dict get $numbers kind]"
         }
     }
     foreach name [dict keys $drawn] {

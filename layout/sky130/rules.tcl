@@ -23,6 +23,8 @@ proc lnasize::layout::ruleset {} {
         via_size           via4.size
         via4               via4.size
         via_surround       via4.met5.surround
+        via_spacing        via4.spacing
+        under_spacing      met4.spacing.wide
         via4_inset         via4.met5.surround
         contact_size       licon.size
         tap_surround       tap.licon.surround

@@ -53,6 +53,20 @@ LANDING = {"p1": ("met4", "met5"), "p2": ("met4", "met5"), "bulk": ("li", "met1"
 NEAREST = 5
 # bound on |k| between any two placed spirals
 COUPLING = 0.01
+# A spiral whose turns lie on met4 over at least this share of their area
+# is stacked; a plain one has met4 under its turns only where the underpass
+# crosses them. Any li1 under the turns is a shield: a small spiral's
+# strips, stepped off the diagonals, may reach under a quarter of them.
+UNDER_SHARE = 0.5
+# The longest stretch of a stacked turn's met4 that may lie without via4
+# over it, in um: Magic's arrays leave 0.8 um between cuts, and a little more
+# where the arrays of two sides meet at a corner.
+VIA_GAP = 3.0
+# Via4 cuts grown by half their spacing, in um, join met4 to met5 over the
+# whole area of their array in the resistance solve.
+VIA_REACH = 0.4
+# the conductors below met4 of a spiral cell, which contacts may join
+JOINED = ("tap", "li", "met1", "met2", "met3")
 PERMEABILITY = 4e-7 * math.pi
 
 
@@ -75,9 +89,9 @@ def expectations(arguments):
         lines.append(("--spiral", words))
     found = {}
     for place, words in lines:
-        if len(words) != 5:
-            raise Refused(f"{place}: an expectation is 'cell n w s d' in metres, not '{' '.join(words)}'")
-        cell, *numbers = words
+        if len(words) != 6:
+            raise Refused(f"{place}: an expectation is 'cell n w s d kind' in metres, not '{' '.join(words)}'")
+        cell, *numbers, kind = words
         try:
             values = tuple(map(float, numbers))
         except ValueError:
@@ -86,24 +100,29 @@ def expectations(arguments):
             raise Refused(f"{place}: '{' '.join(numbers)}' are not four finite numbers")
         if cell in found:
             raise Refused(f"{place}: cell {cell} is expected twice")
-        found[cell] = values
+        found[cell] = (*values, kind)
     return found
 
 
 def model(numbers):
-    """The model's centrelines in um and Greenhouse inductance in H for each key of numbers, the kit's sheet
-    resistances and grid, from lnasize itself."""
+    """The model's centrelines in um, Greenhouse inductance in H and, for a shield, the half side in um of the
+    square that its strips fill, for each key of numbers (n w s d kind); the kit's sheet resistances, grid and
+    met4 wide spacing; all from lnasize itself."""
     script = r"""
 lappend auto_path [file join [lindex $argv 0] lib]
 package require lnasize
 set kit [lnasize::kit::load sky130]
-puts "kit [lnasize::kit::get $kit met5.sheet] [lnasize::kit::get $kit met4.sheet] [lnasize::kit::get $kit grid]"
-foreach {cell n w s d} [lrange $argv 1 end] {
-    if {[catch {lnasize::spiral::path $n $w $s $d} path]} {
+puts "kit [lnasize::kit::get $kit met5.sheet] [lnasize::kit::get $kit met4.sheet] [lnasize::kit::get $kit grid]\
+    [lnasize::kit::get $kit met4.spacing.wide]"
+foreach {cell n w s d kind} [lrange $argv 1 end] {
+    if {[catch {lnasize::spiral::kind $kind; lnasize::spiral::path $n $w $s $d} path]} {
         puts "refused $cell [string map {\n { }} $path]"
     } else {
         puts "path $cell [join [dict get $path metal5]] | [join [dict get $path underpass]]"
         puts "inductance $cell [lnasize::spiral::greenhouse $n $w $s $d $kit]"
+        if {$kind eq "shield"} {
+            puts "shield $cell [dict get [lnasize::spiral::shield $n $w $s $d] half]"
+        }
     }
 }
 """
@@ -111,25 +130,28 @@ foreach {cell n w s d} [lrange $argv 1 end] {
     run = subprocess.run(argv, input=script, capture_output=True, text=True)
     if run.returncode:
         raise Refused(f"lnasize gave no spiral model: {run.stderr.strip()[:300]}")
-    kit, paths, refused, inductances = None, {}, {}, {}
+    kit, paths, refused, inductances, shields = None, {}, {}, {}, {}
     for line in run.stdout.splitlines():
         kind, _, rest = line.partition(" ")
         if kind == "kit":
-            met5, met4, grid = map(float, rest.split())
-            kit = {"met5": met5, "met4": met4, "grid": grid * 1e6}
+            met5, met4, grid, cut = map(float, rest.split())
+            kit = {"met5": met5, "met4": met4, "grid": grid * 1e6, "cut": cut * 1e6}
         elif kind == "refused":
             cell, _, why = rest.partition(" ")
             refused[cell] = why
         elif kind == "inductance":
             cell, _, value = rest.partition(" ")
             inductances[cell] = float(value)
+        elif kind == "shield":
+            cell, _, value = rest.partition(" ")
+            shields[cell] = float(value) * 1e6
         elif kind == "path":
             cell, _, rest = rest.partition(" ")
             metal5, underpass = ([float(value) * 1e6 for value in part.split()] for part in rest.split("|"))
             paths[cell] = (list(zip(metal5[0::2], metal5[1::2])), list(zip(underpass[0::2], underpass[1::2])))
     if kit is None:
         raise Refused("lnasize gave no kit values")
-    return kit, paths, refused, inductances
+    return kit, paths, refused, inductances, shields
 
 
 def length(points):
@@ -214,12 +236,16 @@ def read_spiral(layout, cell):
                for name, box in zones.items()}
     if len(pieces) != 2 or len(holding["p1"]) != 1 or len(holding["p2"]) != 1 or holding["p1"][0] == holding["p2"][0]:
         raise Refused(f"met5 is {len(pieces)} pieces, not the spiral under p1 and the pad under p2")
-    if metal4.count() != 1 or not metal4[0].is_box():
-        raise Refused(f"met4 is not one straight underpass but {metal4.count()} pieces" if metal4.count() != 1
-                      else "met4 is not one straight underpass")
     # the turns are the larger piece whichever label they hold; the labels are checked against the path
     body = db.Region(max(pieces, key=lambda polygon: polygon.area()))
-    under = metal4.bbox()
+    kind = kind_of(layout, cell, body, metal4)
+    if kind == "stack":
+        under = underpass(metal4, zones["p2"])
+    elif metal4.count() != 1 or not metal4[0].is_box():
+        raise Refused(f"met4 is not one straight underpass but {metal4.count()} pieces" if metal4.count() != 1
+                      else "met4 is not one straight underpass")
+    else:
+        under = metal4.bbox()
     far = max(abs(value) for value in (body.bbox().left, body.bbox().right, body.bbox().bottom, body.bbox().top)) + 1
     # each ray's spans as distances from the origin
     rays = {"right": bands(body, db.Box(0, -1, far, 1), "x"),
@@ -250,14 +276,39 @@ def read_spiral(layout, cell):
         "outer end": body.bbox().left,
         "outline": body.bbox(),
         "zones": zones,
+        "kind": kind,
+        "body": body,
+        # the shield's strips are its li1 that no met1 of the frame lies over
+        "shield": (metal(layout, cell, "li") - metal(layout, cell, "met1")).bbox() if kind == "shield" else None,
     }
 
 
+def kind_of(layout, cell, body, metal4):
+    """The kind of spiral that the shapes under its turns make."""
+    shielded = not (metal(layout, cell, "li") & body).is_empty()
+    stacked = (metal4 & body).area() >= UNDER_SHARE * body.area()
+    if shielded and stacked:
+        raise Refused("li1 and met4 both lie under the turns, which no kind of spiral has")
+    return "shield" if shielded else "stack" if stacked else "plain"
+
+
+def underpass(metal4, p2):
+    """A stacked spiral's underpass: the met4 that runs up unbroken from p2's pad in the pad's column. The turns'
+    met4 stops the wide spacing short of it where it crosses them."""
+    frame = metal4.bbox()
+    column = db.Region(db.Box(p2.left, frame.bottom, p2.right, frame.top))
+    found = (metal4 & column).merged().interacting(db.Region(p2))
+    if found.count() != 1 or not found[0].is_box():
+        raise Refused("the met4 over p2's pad is not one straight underpass")
+    return found.bbox()
+
+
 def drawn_numbers(drawn, dbu):
-    """n, w, s and d in metres, each the value drawn most often."""
+    """n, w, s and d in metres, each the value drawn most often, and the kind."""
     def most(values):
         return max(sorted(set(values)), key=values.count) * dbu * 1e-6
-    return drawn["n"], most(drawn["w"]), most(drawn["s"]), sum(drawn["d"]) / len(drawn["d"]) * dbu * 1e-6
+    return (drawn["n"], most(drawn["w"]), most(drawn["s"]), sum(drawn["d"]) / len(drawn["d"]) * dbu * 1e-6,
+            drawn["kind"])
 
 
 def compare(drawn, expected, path, dbu, grid):
@@ -316,6 +367,77 @@ def bulk_problems(layout, cell):
     return [] if not tap.is_empty() else ["bulk reaches no p+ substrate tap through mcon, li and licon"]
 
 
+def own_loops(layout, cell):
+    """Lines naming each conductor of the spiral cell that closes a loop around its centre, the cell origin, and
+    the conductors below met4 that close one together where none does alone. A loop that those draw in plan
+    fails though their contacts may not join it."""
+    def closed(region):
+        for polygon in region.merged().with_holes(1, None).each():
+            holes = (db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes()))
+            if any(hole.inside(db.Point(0, 0)) for hole in holes):
+                return True
+        return False
+
+    regions = {name: shapes_of(layout, cell, layers) for name, layers in KEEP_OUT_LAYERS.items()}
+    problems = [f"{name} of the spiral cell closes a loop around its centre" for name, region in regions.items()
+                if closed(region)]
+    below = [name for name in JOINED if not regions[name].is_empty()]
+    if not problems and closed(sum((regions[name] for name in below), db.Region())):
+        # a layer takes part where the loop opens without it
+        needed = [name for name in below
+                  if not closed(sum((regions[other] for other in below if other != name), db.Region()))]
+        problems.append(f"{' and '.join(needed)} of the spiral cell close a loop around its centre together")
+    return problems
+
+
+def shield_problems(layout, cell, body):
+    """Lines naming a shield under the turns that does not reach the bulk pin or a p+ tap."""
+    own = {name: metal(layout, cell, name) for name, _, _ in STACK}
+    shield = own["li"].interacting(body)
+    problems = []
+    try:
+        pin = pin_of(layout, cell, 68, "bulk")
+        joined = reached(own, {"met1": db.Region(pin)})["li"]
+    except Refused:
+        joined = db.Region()
+    loose = shield.not_interacting(joined)
+    if not loose.is_empty():
+        problems.append(f"the shield does not reach the bulk pin: {loose.count()} of its {shield.count()} pieces "
+                        "of li1 under the turns are not joined to it")
+    net = reached(own, {"li": shield})["li"]
+    tap = shapes_of(layout, cell, [TAP]) & shapes_of(layout, cell, [PPLUS])
+    if tap.interacting(shapes_of(layout, cell, [LICON]).interacting(net)).is_empty():
+        problems.append("the shield reaches no p+ tap through licon")
+    return problems
+
+
+def stack_problems(layout, cell, drawn, path):
+    """Lines naming each side of the drawn path with a piece of met4 under it, outside the underpass, that has no
+    via4 over a longer stretch than VIA_GAP."""
+    dbu = layout.dbu
+    half = drawn["underpass"].width() // 2
+    metal4 = metal(layout, cell, "met4") - db.Region(drawn["underpass"])
+    via4 = shapes_of(layout, cell, layers_of("via4"))
+    problems = []
+    points = [(round(x / dbu), round(y / dbu)) for x, y in path[0]]
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        across = y0 == y1
+        side = db.Region(db.Box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+        for piece in (metal4 & side).merged().each():
+            extent = piece.bbox()
+            low, high = (extent.left, extent.right) if across else (extent.bottom, extent.top)
+            spans = sorted((box.left, box.right) if across else (box.bottom, box.top)
+                           for box in (cut.bbox() for cut in (via4 & db.Region(piece)).each()))
+            gap, reach = 0, low
+            for start, end in spans:
+                gap, reach = max(gap, start - reach), max(reach, end)
+            gap = max(gap, high - reach)
+            if gap * dbu > VIA_GAP:
+                problems.append(f"met4 under the side from ({x0 * dbu:.3f}, {y0 * dbu:.3f}) to ({x1 * dbu:.3f}, "
+                                f"{y1 * dbu:.3f}) um has no via4 over {gap * dbu:.3f} um of it")
+    return problems
+
+
 class Surroundings:
     """The layout's shapes, flat and merged by layer, read once without the spiral cells, whose placements
     are added back for each check but the one under check, which keeps only its child cells."""
@@ -324,6 +446,7 @@ class Surroundings:
         self.layout, self.top, self.placed = layout, top, placed
         self.read = {}
         self.bridges = None
+        self.cell_bridges = {}
 
     def parent(self, layers):
         if tuple(layers) not in self.read:
@@ -337,14 +460,23 @@ class Surroundings:
             self.read[tuple(layers)] = found.merged()
         return self.read[tuple(layers)]
 
-    def spirals(self, layers, target, trans):
+    def spirals(self, layers, target, trans, via=None):
+        """The shapes on layers of the spirals' placements, of target's by trans only its child cells. With
+        the name of a via layer, the other placements give its cuts as they join metal (see bridged), bridged
+        once in each spiral cell: a shield's mcon or a stack's via4 is thousands of cuts."""
         found = db.Region()
         for cell, where in self.placed.values():
-            for number, datatype in layers:
-                index = self.layout.find_layer(number, datatype)
-                if index is None:
+            for place in where:
+                if via and not (cell.cell_index() == target.cell_index() and place == trans):
+                    if cell.cell_index() not in self.cell_bridges:
+                        self.cell_bridges[cell.cell_index()] = bridged(
+                            {name: metal(self.layout, cell, name) for name, _, _ in STACK})
+                    found.insert(self.cell_bridges[cell.cell_index()][via].transformed(place))
                     continue
-                for place in where:
+                for number, datatype in layers:
+                    index = self.layout.find_layer(number, datatype)
+                    if index is None:
+                        continue
                     own = cell.begin_shapes_rec(index)
                     if cell.cell_index() == target.cell_index() and place == trans:
                         own.min_depth = 1
@@ -364,7 +496,7 @@ class Surroundings:
             self.bridges = bridged({name: self.parent(layers_of(name)) for name, _, _ in STACK})
         links = dict(shapes)
         for name in [name for name, _, _ in STACK][1::2]:
-            extra = self.spirals(layers_of(name), target, trans)
+            extra = self.spirals(layers_of(name), target, trans, name)
             links[name] = self.bridges[name] if extra.is_empty() else (self.bridges[name] + extra).merged()
         return shapes, links
 
@@ -627,26 +759,50 @@ def squares(shapes, one, zero, step):
     shapes = shapes.interacting(one).interacting(zero).merged()
     if shapes.is_empty():
         return None
-    frame = shapes.bbox()
-    xs = grid_lines([shapes, one, zero], frame.left, frame.right, step, "x")
-    ys = grid_lines([shapes, one, zero], frame.bottom, frame.top, step, "y")
+    return resistance([(shapes, 1.0)], db.Region(), one, zero, step)
+
+
+def resistance(sheets, links, one, zero, step):
+    """Resistance from region one to region zero, each held on every sheet it covers, through sheets, pairs of a
+    region and its sheet resistance, which join where links lies over two of them; None where they do not meet.
+
+    Non-Manhattan shapes are taken at the boxes of their trapezoids."""
+    regions = [region for region, _ in sheets]
+    frame = sum(regions, db.Region()).bbox()
+    xs = grid_lines([*regions, links, one, zero], frame.left, frame.right, step, "x")
+    ys = grid_lines([*regions, links, one, zero], frame.bottom, frame.top, step, "y")
     dx, dy = np.diff(xs), np.diff(ys)
-    filled = raster(shapes, xs, ys)
-    node = np.full(filled.shape, -1)
-    count = int(filled.sum())
-    node[filled] = np.arange(count)
-    high = np.unique(node[raster(one, xs, ys) & filled])
-    low = np.unique(node[raster(zero, xs, ys) & filled])
+    joined = raster(links, xs, ys)
+    nodes, count = [], 0
+    for region in regions:
+        filled = raster(region, xs, ys)
+        node = np.full(filled.shape, -1)
+        # a cell under links shares the node of the first sheet below it
+        shared = np.zeros(filled.shape, dtype=bool)
+        for earlier in nodes:
+            take = joined & filled & ~shared & (earlier >= 0)
+            node[take] = earlier[take]
+            shared |= take
+        fresh = filled & ~shared
+        node[fresh] = np.arange(count, count + int(fresh.sum()))
+        count += int(fresh.sum())
+        nodes.append(node)
+    high = np.unique(np.concatenate([node[raster(one, xs, ys) & (node >= 0)] for node in nodes]))
+    low = np.unique(np.concatenate([node[raster(zero, xs, ys) & (node >= 0)] for node in nodes]))
     fixed = np.zeros(count, dtype=bool)
     fixed[high] = fixed[low] = True
     free = ~fixed
     parts = []
-    both = filled[:, :-1] & filled[:, 1:]
-    rows, columns = np.nonzero(both)
-    parts.append((node[rows, columns], node[rows, columns + 1], dy[rows], dx[columns] / 2, dx[columns + 1] / 2))
-    both = filled[:-1, :] & filled[1:, :]
-    rows, columns = np.nonzero(both)
-    parts.append((node[rows, columns], node[rows + 1, columns], dx[columns], dy[rows] / 2, dy[rows + 1] / 2))
+    for node, (_, sheet) in zip(nodes, sheets):
+        filled = node >= 0
+        both = filled[:, :-1] & filled[:, 1:]
+        rows, columns = np.nonzero(both)
+        parts.append((node[rows, columns], node[rows, columns + 1], dy[rows] / sheet, dx[columns] / 2,
+                      dx[columns + 1] / 2))
+        both = filled[:-1, :] & filled[1:, :]
+        rows, columns = np.nonzero(both)
+        parts.append((node[rows, columns], node[rows + 1, columns], dx[columns] / sheet, dy[rows] / 2,
+                      dy[rows + 1] / 2))
     first, second, face, reach, other = (np.concatenate(column) for column in zip(*parts))
     if np.intersect1d(high, low).size or (fixed[first] & fixed[second]
                                           & (np.isin(first, high) != np.isin(second, high))).any():
@@ -666,6 +822,8 @@ def squares(shapes, one, zero, step):
     potential[high] = 1.0
     residual = -apply(potential)[free]
     diagonal = (np.bincount(first, conductance, count) + np.bincount(second, conductance, count))[free]
+    # a cell that no face joins keeps its potential and must not divide by zero
+    diagonal[diagonal == 0] = 1.0
     solution = np.zeros(free.sum())
     guess = residual / diagonal
     direction = guess.copy()
@@ -688,7 +846,7 @@ def squares(shapes, one, zero, step):
         raise Refused("the resistance solve did not converge")
     potential[free] = solution
     current = apply(potential)[high].sum()
-    return 1.0 / current
+    return 1.0 / current if current > 0 else None
 
 
 def bend_squares(width, step, lead=None, pin=None):
@@ -707,19 +865,27 @@ def bend_squares(width, step, lead=None, pin=None):
     return squares(shape.merged(), one, zero, step) - ((lead - pin) / width + 4)
 
 
-def check_cell(layout, top, surroundings, cell, expected, drawn, paths, kit, where, coupled):
+def check_cell(layout, top, surroundings, cell, expected, drawn, paths, shields, kit, where, coupled):
     """Lines on one spiral cell: the first with its numbers, then one for each problem, then a note on its
     keep-out for each placement that is clear. where holds its placements, coupled the problems of its pairs."""
     dbu = layout.dbu
-    n, w, s, d = expected
+    n, w, s, d, kind = expected
     expected = (int(round(n)), w * 1e6, s * 1e6, d * 1e6)
     # Ends and squares follow the path of the numbers as drawn: a width one
     # grid step off its expectation moves the outer end by n + 1/2 steps.
     path = paths[f"drawn:{cell.name}"]
     problems = compare(drawn, expected, path, dbu, kit["grid"])
+    if drawn["kind"] != kind:
+        problems.append(f"kind {drawn['kind']} drawn, {kind} expected")
     terminals = terminal_problems(drawn, path, dbu)
     problems += terminals
     problems += bulk_problems(layout, cell)
+    problems += own_loops(layout, cell)
+    if drawn["kind"] == "shield":
+        problems += shield_problems(layout, cell, drawn["body"])
+        problems += extent_problems(drawn["shield"], shields[f"drawn:{cell.name}"], dbu, kit["grid"])
+    elif drawn["kind"] == "stack":
+        problems += stack_problems(layout, cell, drawn, path)
     under = drawn["underpass"]
     width = under.width()
     step = width / CELLS_ACROSS
@@ -733,6 +899,12 @@ def check_cell(layout, top, surroundings, cell, expected, drawn, paths, kit, whe
     start = bend_squares(width, step, round(math.hypot(x1 - x0, y1 - y0) / dbu), round(pin / dbu))
     wanted5 = (length(path[0]) - pin - wide / 2) / wide + start + (len(path[0]) - 3) * bend_squares(width, step)
     wanted4 = length(path[1]) / wide - 1
+    # a stacked spiral's turns are met5 and met4 side by side but over the
+    # cuts, which the underpass width and the wide spacing each side make
+    stacked = drawn["kind"] == "stack"
+    parallel = kit["met5"] * kit["met4"] / (kit["met5"] + kit["met4"])
+    cuts = (drawn["n"] - 1) * (wide + 2 * kit["cut"]) / wide
+    turns = parallel * (wanted5 - cuts) + kit["met5"] * cuts if stacked else kit["met5"] * wanted5
     if not where:
         problems.append(f"{top.name} holds no {cell.name}")
     found, notes = [], []
@@ -757,27 +929,58 @@ def check_cell(layout, top, surroundings, cell, expected, drawn, paths, kit, whe
             continue
         if terminals:
             continue
-        drawn5 = squares(near["met5"], zones["p1"], db.Region(inner), step)
+        if stacked:
+            links = (near["via4"].sized(round(VIA_REACH / dbu)) & near["met4"] & near["met5"]).merged()
+            drawn_turns = resistance([(near["met5"], kit["met5"]), (near["met4"], kit["met4"])], links,
+                                     zones["p1"], db.Region(inner), step)
+            if drawn_turns is None:
+                problems.append(f"met5 and met4 of the turns do not join their terminals{place}")
+            elif abs(drawn_turns - turns) > SQUARES_TOLERANCE * parallel:
+                problems.append(f"met5 and met4 of the turns are {drawn_turns / parallel:.2f} squares of the two in "
+                                f"parallel{place}, the model's {turns / parallel:.2f}")
+        else:
+            drawn5 = squares(near["met5"], zones["p1"], db.Region(inner), step)
+            drawn_turns = None if drawn5 is None else kit["met5"] * drawn5
         drawn4 = squares(near["met4"], db.Region(inner), db.Region(outer), step)
-        for layer, value, wanted in (("met5", drawn5, wanted5), ("met4", drawn4, wanted4)):
+        compared = [("met4", drawn4, wanted4)] if stacked else [("met5", drawn5, wanted5), ("met4", drawn4, wanted4)]
+        for layer, value, wanted in compared:
             if value is None:
                 problems.append(f"{layer} does not join its terminals{place}")
             elif abs(value - wanted) > SQUARES_TOLERANCE:
                 problems.append(f"{layer} path is {value:.2f} squares{place}, the model's {wanted:.2f}")
-        if drawn5 is not None and drawn4 is not None:
-            found.append(kit["met5"] * drawn5 + kit["met4"] * drawn4)
+        if drawn_turns is not None and drawn4 is not None:
+            found.append(drawn_turns + kit["met4"] * drawn4)
     model = paths[f"expected:{cell.name}"]
-    modelled = (kit["met5"] * length(model[0]) + kit["met4"] * length(model[1])) / expected[1]
-    between = kit["met5"] * wanted5 + kit["met4"] * wanted4
+    if stacked:
+        cut = (expected[0] - 1) * (expected[1] + 2 * kit["cut"])
+        modelled = (parallel * (length(model[0]) - cut) + kit["met5"] * cut
+                    + kit["met4"] * length(model[1])) / expected[1]
+    else:
+        modelled = (kit["met5"] * length(model[0]) + kit["met4"] * length(model[1])) / expected[1]
+    between = turns + kit["met4"] * wanted4
     problems += coupled
     ohms = ", ".join("open" if value is None else f"{value:.4f}" for value in found)
     ohms = ohms or ("unsolved" if terminals else "none")
     line = (f"{cell.name}: drawn/expected n {drawn['n']}/{expected[0]} w {spread(drawn['w'], dbu)}/{expected[1]:.3f} "
             f"s {spread(drawn['s'], dbu)}/{expected[2]:.3f} d {spread(drawn['d'], dbu)}/{expected[3]:.3f} um, "
-            f"R {ohms}/{between:.4f} ohm between terminals (model {modelled:.4f} ohm end to end)")
+            f"kind {drawn['kind']}/{kind}, R {ohms}/{between:.4f} ohm between terminals "
+            f"(model {modelled:.4f} ohm end to end)")
     if problems:
         return [f"{line}: FAIL"] + [f"{cell.name}: FAIL: {problem}" for problem in problems] + notes
     return [f"{line}: ok"] + notes
+
+
+def extent_problems(strips, half, dbu, grid):
+    """Lines naming each side of the shield's strips, a box, more than one grid step from the model's half side."""
+    if strips.empty():
+        return ["the shield has no li1 outside its frame"]
+    problems = []
+    for side, value in (("left", -strips.left), ("bottom", -strips.bottom), ("right", strips.right),
+                        ("top", strips.top)):
+        if abs(value * dbu - half) > grid * 1.001:
+            problems.append(f"the shield's strips reach {value * dbu:.3f} um from the centre on its {side}, where "
+                            f"its drawn numbers put their edge at {half:.3f} um")
+    return problems
 
 
 def placed(trans, where, dbu):
@@ -791,14 +994,14 @@ def spread(values, dbu):
 
 def main():
     parser = argparse.ArgumentParser(
-        description="Read each spiral's turns, width, spacing and inner diameter back from a GDS, compare them with "
-        "the model's, and test its DC path in the whole layout.",
+        description="Read each spiral's kind, turns, width, spacing and inner diameter back from a GDS, compare them "
+        "with the model's, and test its DC path in the whole layout.",
         epilog="Every cell whose name starts with spiral_ is a spiral and needs an expectation. A spiral cell is "
         "one that layout/sky130/spiral.tcl draws: centred on its origin, with pins p1 and p2 on met5 and bulk on met1.")
     parser.add_argument("gds")
     parser.add_argument("--top", help="the layout's top cell (default: its only top cell)")
-    parser.add_argument("--expect", help="a file of lines 'cell n w s d', in metres")
-    parser.add_argument("--spiral", nargs=5, action="append", metavar=("CELL", "N", "W", "S", "D"),
+    parser.add_argument("--expect", help="a file of lines 'cell n w s d kind', in metres")
+    parser.add_argument("--spiral", nargs=6, action="append", metavar=("CELL", "N", "W", "S", "D", "KIND"),
                         help="one expectation, in metres")
     arguments = parser.parse_args()
     try:
@@ -837,7 +1040,7 @@ def main():
             except Refused as why:
                 found[name] = str(why)
     try:
-        kit, paths, refused, inductances = model(numbers)
+        kit, paths, refused, inductances, shields = model(numbers)
     except Refused as why:
         print(f"spiral check: FAIL: {why}")
         return 1
@@ -863,8 +1066,8 @@ def main():
         elif f"drawn:{name}" in refused:
             lines = [f"{name}: FAIL: the drawn numbers are no spiral: {refused[f'drawn:{name}']}"]
         else:
-            lines = check_cell(layout, top, surroundings, layout.cell(name), values, drawn, paths, kit, where[name],
-                               coupled.get(name, []))
+            lines = check_cell(layout, top, surroundings, layout.cell(name), values, drawn, paths, shields, kit,
+                               where[name], coupled.get(name, []))
         failed += not lines[0].endswith(": ok")
         print("\n".join(lines), flush=True)
     for line in pairs:

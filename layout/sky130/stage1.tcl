@@ -43,11 +43,12 @@ proc lnasize::layout::stage1::parameters {} {
 }
 
 # The sizes file holds one line `part {key value ...}` for each part, sizes
-# in metres; lines that start with # are comments. Two networks are drawn
-# when the file holds them: the damping across the supply, a MIM array and
-# a poly resistor, and the feed of Ld1 from vdd through a poly resistor to
-# a tank node that a MIM bypasses. The devices of the bias loop are not in
-# the file: they are drawn from their lines in the schematic.
+# in metres and each spiral's kind; lines that start with # are comments.
+# Two networks are drawn when the file holds them: the damping across the
+# supply, a MIM array and a poly resistor, and the feed of Ld1 from vdd
+# through a poly resistor to a tank node that a MIM bypasses. The devices
+# of the bias loop are not in the file: they are drawn from their lines in
+# the schematic.
 proc lnasize::layout::stage1::sizes {path} {
     if {![file readable $path]} {
         error "cannot read the sizes file $path"
@@ -92,6 +93,15 @@ proc lnasize::layout::stage1::sizes {path} {
             if {![string is double -strict $value] || $value <= 0} {
                 error "$path: $part $key is '$value', not a size above zero"
             }
+        }
+    }
+    variable spirals
+    foreach part [dict keys $spirals] {
+        if {![dict exists $sizes $part kind]} {
+            error "$path: $part has no kind, which is one of [join $lnasize::spiral::kinds {, }]"
+        }
+        if {[catch {lnasize::spiral::kind [dict get $sizes $part kind]} problem]} {
+            error "$path: $part $problem"
         }
     }
     foreach {part key} {m1 fingers replica fingers decoupling count damping count lg1 n ls1 n ld1 n} {
@@ -837,8 +847,8 @@ proc lnasize::layout::stage1::draw {sizes lines folder} {
     set spiral_shapes [dict create]
     set geometry [dict create]
     foreach {key name} $spirals {
-        lassign [lmap k {n w s d} {dict get $sizes $key $k}] n w s d
-        lnasize::layout::spiral::write $folder $n $w $s $d ${cell}_$name
+        lassign [lmap k {n w s d kind} {dict get $sizes $key $k}] n w s d kind
+        lnasize::layout::spiral::write $folder $n $w $s $d ${cell}_$name $kind
         set path [lnasize::spiral::path $n $w $s $d]
         dict set geometry $name [dict create \
             outer [expr {round([dict get $path outer] * 1e9)}] width [nm $w "$name width"] \
@@ -944,7 +954,7 @@ proc lnasize::layout::stage1::draw {sizes lines folder} {
     # Lanes under the core carry ibias from the replica's drain and bias from
     # its gate east to the loop, bias also west to the spine. The hub drops
     # so that bias keeps the spiral check's keep-out from the turns of Ls1,
-    # which end the spiral's spacing under the hub.
+    # which end at least the spiral's spacing under the hub.
     set ibias_top [expr {$core_bottom - $gap}]
     set ibias_bottom [expr {$ibias_top - $wire}]
     set bias_top [expr {$ibias_bottom - $gap}]
@@ -955,7 +965,10 @@ proc lnasize::layout::stage1::draw {sizes lines folder} {
     set relative [spiral_at [dict get $spiral_shapes Ls1] [dict get $geometry Ls1] v 0 0]
     set source_x [lindex [centre [dict get $m1 source]] 0]
     set ls1_x [expr {$source_x - [lindex [centre [dict get $relative p1]] 0]}]
-    set ls1_y [expr {$hub_bottom - [edge $relative p2 1]}]
+    # The square at the end of the underpass lies on the hub. One taller than
+    # the hub keeps its top on the hub's top and reaches down, so that it
+    # stays clear of the output block and the shunt over the hub.
+    set ls1_y [expr {min($hub_bottom, $hub_top - [dict get $geometry Ls1 width]) - [edge $relative p2 1]}]
     set ls1 [spiral_at [dict get $spiral_shapes Ls1] [dict get $geometry Ls1] v $ls1_x $ls1_y]
 
     set relative [spiral_at [dict get $spiral_shapes Ld1] [dict get $geometry Ld1] 0 0 0]

@@ -32,14 +32,40 @@ proc lnasize::report::stage1 {kit band design} {
             [expr {[lnasize::stage1::mim_value $kit [dict get $sizes input_block]] * 1e12}] \
             [expr {[lnasize::stage1::mim_value $kit [dict get $sizes output_block]] * 1e15}] $bias_resistance] \
         "" \
-        "Spirals (met5, underpass met4; Q and series resistance at the band centre)"]
+        "Spirals (met5, underpass met4, of the kind named; Q and series resistance at the band centre)"]
     foreach part {lg1 ls1 ld1} {
         set geometry [dict get $geometries $part]
-        set hot [lnasize::spiral::model $kit [lnasize::kit::corner $kit slow_hot] {*}[lmap key {n w s d} {dict get $geometry $key}] [dict get $band centre]]
-        lappend lines [format "  %-4s %6s nH  n %d  w %.2f um  s %.2f um  d %.2f um  Q %.2f at tt, %.2f at slow_hot  R %.2f ohm at tt  SRF %.1f GHz" \
-            [string toupper $part 0 1] [nano [dict get $geometry L]] [dict get $geometry n] [expr {[dict get $geometry w] * 1e6}] \
+        set hot [lnasize::spiral::model $kit [lnasize::kit::corner $kit slow_hot] {*}[lmap key {n w s d} {dict get $geometry $key}] [dict get $band centre] [dict get $geometry kind]]
+        lappend lines [format "  %-4s %-6s %6s nH  n %d  w %.2f um  s %.2f um  d %.2f um  Q %.2f at tt, %.2f at slow_hot  R %.2f ohm at tt  SRF %.1f GHz" \
+            [string toupper $part 0 0] [dict get $geometry kind] [nano [dict get $geometry L]] [dict get $geometry n] [expr {[dict get $geometry w] * 1e6}] \
             [expr {[dict get $geometry s] * 1e6}] [expr {[dict get $geometry d] * 1e6}] [dict get $geometry Q] [dict get $hot Q] \
             [dict get $geometry Rac] [expr {[dict get $geometry srf] / 1e9}]]
+    }
+    lappend lines "" "Spiral candidates (each kind designed at the spiral's target and the stage tuned again with it; NF is the stage's at slow_hot with the reference at 0.9, S11 the worst and gain the least over the corners, all at the band centre, with the other spirals of their chosen kinds; a kind other than plain is kept only if it lowers the NF by $lnasize::stage1::preference dB, and a kind is given up when the stage chosen with it reads mu under 1 in ngspice; * marks the kind chosen)" \
+        [format "  %-4s %-6s %6s %3s %8s %8s %8s %6s %6s %7s %7s %7s %7s" spiral kind "L nH" n "w um" "s um" "d um" "Q tt" "Q hot" "SRF GHz" "NF dB" "S11 dB" "S21 dB"]
+    dict for {part kinds} $options {
+        dict for {kind values} $kinds {
+            if {![dict exists $values geometry]} {
+                lappend lines [format "  %-4s %-6s not designed: %s" [string toupper $part 0 0] $kind [dict get $values problem]]
+                continue
+            }
+            set geometry [dict get $values geometry]
+            set figures [lmap {key form} {nf %7.3f s11 %7.2f gain %7.2f} {
+                if {[dict get $values $key] eq ""} {
+                    format [regsub {\.\d+f} $form s] -
+                } else {
+                    format $form [dict get $values $key]
+                }
+            }]
+            set line [format "%s %-4s %-6s %6s %3d %8.2f %8.2f %8.2f %6.2f %6.2f %7.2f %s" [expr {[dict get $values chosen] ? "*" : " "}] \
+                [string toupper $part 0 0] $kind [nano [dict get $geometry L]] [dict get $geometry n] [expr {[dict get $geometry w] * 1e6}] \
+                [expr {[dict get $geometry s] * 1e6}] [expr {[dict get $geometry d] * 1e6}] [dict get $values q_tt] [dict get $values q_hot] \
+                [expr {[dict get $geometry srf] / 1e9}] [join $figures " "]]
+            if {[dict exists $values problem]} {
+                append line "  rejected: [dict get $values problem]"
+            }
+            lappend lines $line
+        }
     }
     set zopt [inverse [list [dict get $network gopt] [dict get $network bopt]]]
     lappend lines "" "Input network at tt (band centre)" \
@@ -56,6 +82,7 @@ proc lnasize::report::stage1 {kit band design} {
         }
     }
     lappend lines "  NF at the band centre, S11 worst and S21 least over the band; halved is the worst S11 with Ls1 halved, at the nominal reference"
+    lappend lines [format "  least mu from 0.1 to 20 GHz in ngspice %.3f, at %s with the reference at %s" {*}$mu]
     lappend lines "" "Noise shares at tt (part of the noise factor, band centre)"
     dict for {name value} [dict get $tt shares] {
         lappend lines [format "  %-12s %.4f" $name $value]

@@ -82,6 +82,11 @@ namespace eval lnasize::spiral {
     variable substrate {permittivity 11.9 resistivity 0.1 depth 50e-6}
     # the sizer's own margin on self-resonance
     variable resonance 2.5
+    variable kinds {plain shield stack}
+    # The li1 shield under a shielded spiral: strip width and slot, the
+    # margin past the turns' outer edge, the width of the frame of li1 under
+    # met1, and the gap in the frame's top side at its left end.
+    variable shield {strip 2e-6 slot 0.5e-6 margin 3e-6 frame 4e-6 gap 5e-6}
 }
 
 # The current-sheet expression of Mohan et al. for a square spiral.
@@ -173,18 +178,33 @@ proc lnasize::spiral::metals {kit corner} {
         error "corner [dict get $corner name] has temperature '$temp', which is not a number"
     }
     set result [dict create name [dict get $corner name] temp $temp]
+    # both tables refer to 30 C
+    set rise [expr {$temp - [lnasize::kit::get $kit met5.tref]}]
     foreach metal {met5 met4} {
         set sheet [lnasize::kit::get $kit $metal.sheet$suffix]
         set bias [expr {[lnasize::kit::get $kit $metal.dw] + [lnasize::kit::get $kit $metal.dw.corner$suffix]}]
-        set rise [expr {$temp - [lnasize::kit::get $kit $metal.tref]}]
         set heat [expr {1 + [lnasize::kit::get $kit $metal.tc1] * $rise + [lnasize::kit::get $kit $metal.tc2] * $rise * $rise}]
         set thickness [lnasize::kit::get $kit $metal.thickness]
         dict set result $metal [dict create sheet $sheet bias $bias heat $heat thickness $thickness \
             height [lnasize::kit::get $kit $metal.height] resistivity [expr {$sheet * $thickness}]]
     }
+    # the shield's li1 and met1, whose width bias is under 0.1 % of theirs
+    foreach metal {li met1} {
+        set heat [expr {1 + [lnasize::kit::get $kit $metal.tc1] * $rise + [lnasize::kit::get $kit $metal.tc2] * $rise * $rise}]
+        dict set result $metal [dict create sheet [lnasize::kit::get $kit $metal.sheet$suffix] heat $heat]
+    }
     dict set result gap [expr {[dict get $result met5 height] - [dict get $result met4 height] - [dict get $result met4 thickness]}]
-    dict set result areacap [lnasize::kit::get $kit met5.substrate.area]
-    dict set result fringe [lnasize::kit::get $kit met5.substrate.fringe]
+    # capacitance from Magic's extraction style of the corner's cap
+    set cap [dict get $corner cap]
+    if {$cap ni {typ high low}} {
+        error "corner [dict get $corner name] has cap '$cap': the capacitance tables know typ, high and low"
+    }
+    set suffix [expr {$cap eq "typ" ? "" : ".$cap"}]
+    foreach {name key} {areacap met5.substrate.area fringe met5.substrate.fringe shieldcap met5.li.area
+            shieldfringe met5.li.fringe stackcap met4.substrate.area stackfringe met4.substrate.fringe} {
+        dict set result $name [lnasize::kit::get $kit $key$suffix]
+    }
+    dict set result cut [lnasize::kit::get $kit met4.spacing.wide]
     dict set result width [lnasize::kit::get $kit met5.width.min]
     dict set result spacing [lnasize::kit::get $kit met5.spacing]
     dict set result grid [lnasize::kit::get $kit grid]
@@ -200,20 +220,28 @@ proc lnasize::spiral::skin {resistivity thickness f} {
     expr {$thickness / ($depth * (1 - exp(-$thickness / $depth)))}
 }
 
-proc lnasize::spiral::model {kit corner n w s d f} {
-    evaluate [metals $kit $corner] $n $w $s $d $f
+proc lnasize::spiral::model {kit corner n w s d f {kind plain}} {
+    evaluate [metals $kit $corner] $n $w $s $d $f $kind
 }
 
-proc lnasize::spiral::evaluate {metals n w s d f} {
+proc lnasize::spiral::kind {kind} {
+    variable kinds
+    if {$kind ni $kinds} {
+        error "spiral kind '$kind' is none of [join $kinds {, }]"
+    }
+}
+
+proc lnasize::spiral::evaluate {metals n w s d f {kind plain}} {
     number frequency $f
     check $n $w $s $d
+    kind $kind
     foreach {name value least} [list width $w [dict get $metals width] spacing $s [dict get $metals spacing]] {
         if {$value < $least * (1 - 1e-9)} {
             error "spiral $name [microns $value] um is under the met5 minimum of [microns $least] um"
         }
     }
-    set result [elements $metals $n $w $s $d $f]
-    dict set result Rdc [expr {[dict get $result resistors met5 dc] + [dict get $result resistors met4 dc]}]
+    set result [elements $metals $n $w $s $d $f $kind]
+    dict set result Rdc [series $result 0]
     dict set result Rac [series $result $f]
     lassign [impedance $result $f] re im
     dict set result impedance [list $re $im]
@@ -222,37 +250,150 @@ proc lnasize::spiral::evaluate {metals n w s d f} {
     return $result
 }
 
-# The model's elements, without its figures.
-proc lnasize::spiral::elements {metals n w s d f} {
+# The met4 cut out of a stacked spiral's turns where the underpass
+# crosses them: the underpass width and the wide-metal spacing each side.
+proc lnasize::spiral::cuts {metals n w} {
+    expr {($n - 1) * ($w + 2 * [dict get $metals cut])}
+}
+
+# The model's elements, without its figures. Each resistor belongs to a
+# section of the path; the resistors of one section are in parallel and
+# the sections in series.
+proc lnasize::spiral::elements {metals n w s d f {kind plain}} {
     variable permittivity
     variable oxide
     variable substrate
+    kind $kind
     set geometry [path $n $w $s $d]
     set length5 [length [dict get $geometry metal5]]
     set length4 [length [dict get $geometry underpass]]
+    set outer [dict get $geometry outer]
+    set area [expr {$length5 * $w}]
+    set edges [expr {4 * ($outer + $d)}]
+    set pieces [list met5 met5 turns $length5 met4 met4 underpass $length4]
+    if {$kind eq "stack"} {
+        set cut [cuts $metals $n $w]
+        set pieces [list met5 met5 turns [expr {$length5 - $cut}] met4_turns met4 turns [expr {$length5 - $cut}] \
+            met5_cuts met5 cuts $cut met4 met4 underpass $length4]
+    }
     set resistors {}
-    foreach {metal length} [list met5 $length5 met4 $length4] {
+    foreach {name metal section length} $pieces {
+        if {$length <= 0} continue
         set layer [dict get $metals $metal]
         set dc [expr {[dict get $layer sheet] * $length / ($w + [dict get $layer bias]) * [dict get $layer heat]}]
-        dict set resistors $metal [dict create dc $dc resistivity [dict get $layer resistivity] thickness [dict get $layer thickness]]
+        dict set resistors $name [dict create dc $dc resistivity [dict get $layer resistivity] thickness [dict get $layer thickness] section $section]
     }
-    set area [expr {$length5 * $w}]
-    dict create \
-        n [expr {int(round($n))}] w $w s $s d $d f $f outer [dict get $geometry outer] \
+    set result [dict create \
+        kind $kind n [expr {int(round($n))}] w $w s $s d $d f $f outer $outer \
         L [inductance $n $w $s $d] \
         resistors $resistors \
         Cs [expr {($n - 1) * $w * $w * $oxide * $permittivity / [dict get $metals gap]}] \
-        Cox [expr {([dict get $metals areacap] * $area + [dict get $metals fringe] * 4 * ([dict get $geometry outer] + $d)) / 2.0}] \
+        Cox [expr {([dict get $metals areacap] * $area + [dict get $metals fringe] * $edges) / 2.0}] \
         Csub [expr {[dict get $substrate permittivity] * $permittivity * $area / [dict get $substrate depth]}] \
-        Rsub [expr {[dict get $substrate resistivity] * [dict get $substrate depth] / $area}]
+        Rsub [expr {[dict get $substrate resistivity] * [dict get $substrate depth] / $area}]]
+    switch -- $kind {
+        shield {
+            variable shield
+            set cover [expr {[dict get $shield strip] / ([dict get $shield strip] + [dict get $shield slot])}]
+            set areacap [expr {$cover * [dict get $metals shieldcap] + (1 - $cover) * [dict get $metals areacap]}]
+            dict set result Cox [expr {($areacap * $area + [dict get $metals shieldfringe] * $edges) / 2.0}]
+            dict set result Csub 0.0
+            dict set result Rsub [shielding $metals $n $w $s $d]
+        }
+        stack {
+            # Magic counts met5's fringe to the substrate over met4 too
+            dict set result Cox [expr {([dict get $metals stackcap] * $area + ([dict get $metals stackfringe] + [dict get $metals fringe]) * $edges) / 2.0}]
+        }
+    }
+    return $result
+}
+
+# The shield's resistance from the substrate node to the bulk: its strips
+# and its frame, each for current picked up evenly. A strip at x, across
+# a side, lies under the turns over l(x) = a - max(d/2, |x|), where a is
+# half the outer side, and carries what it picks up over a further margin
+# to the frame. Summed over the strips of the four sectors at one per
+# pitch, the loss over the square of the whole current gives
+#   R = rho p [d (r^3/3 + m r^2) + r^4/6 + 2 m r^3/3] / (4 r^2 (d + r)^2)
+# with r = a - d/2, m the margin and rho the strip's resistance per length.
+# The frame is an open ring tied at the corner opposite its gap, so each
+# half carries half the current over twice the side, picked up evenly
+# along it: a sixth of one half's resistance. The li1 under the frame's
+# met1 is left out (1 % of it).
+proc lnasize::spiral::shielding {metals n w s d} {
+    variable shield
+    set a [expr {[dict get [path $n $w $s $d] outer] / 2.0}]
+    set r [expr {$a - $d / 2.0}]
+    set m [dict get $shield margin]
+    set pitch [expr {[dict get $shield strip] + [dict get $shield slot]}]
+    set li [dict get $metals li]
+    set rho [expr {[dict get $li sheet] * [dict get $li heat] / [dict get $shield strip]}]
+    set strips [expr {$rho * $pitch * ($d * ($r ** 3 / 3.0 + $m * $r * $r) + $r ** 4 / 6.0 + 2.0 * $m * $r ** 3 / 3.0) / (4.0 * $r * $r * ($d + $r) ** 2)}]
+    set met1 [dict get $metals met1]
+    set side [expr {2 * ($a + $m) + [dict get $shield frame]}]
+    set frame [expr {[dict get $met1 sheet] * [dict get $met1 heat] * 2 * $side / [dict get $shield frame] / 6.0}]
+    expr {$strips + $frame}
+}
+
+# The drawn shield of a spiral, centred on its centre, in metres: half
+# the side of the square that the strips fill, the frame's rectangles,
+# and the strips. Strips sit on one pitch grid from the centre in every
+# sector and stop one slot past the diagonal, so strips of neighbouring
+# sectors stay a slot apart. The frame's top side starts one gap right of
+# its left side, and the strips of the top sector that would end in that
+# gap are left out. The tie is the frame's lower right corner.
+proc lnasize::spiral::shield {n w s d} {
+    variable shield
+    dict with shield {}
+    set geometry [path $n $w $s $d]
+    set half [expr {[dict get $geometry outer] / 2.0 + $margin}]
+    set pitch [expr {$strip + $slot}]
+    set count [expr {int(floor($half / $pitch))}]
+    set top {}
+    set others {}
+    for {set k -$count} {$k <= $count} {incr k} {
+        set left [expr {$k * $pitch - $strip / 2.0}]
+        set right [expr {$k * $pitch + $strip / 2.0}]
+        set inner [expr {max(abs($left), abs($right)) + $slot}]
+        # a strip shorter than its width is left out
+        if {$half - $inner < $strip || $left < -$half || $right > $half} continue
+        set rectangle [list $left $inner $right $half]
+        lappend others $rectangle
+        if {$left >= -$half + $gap} {
+            lappend top $rectangle
+        }
+    }
+    set strips $top
+    foreach rectangle $others {
+        lassign $rectangle x0 y0 x1 y1
+        # left, bottom and right sectors: the top turned by 90, 180, 270 degrees
+        lappend strips [list [expr {-$y1}] $x0 [expr {-$y0}] $x1] \
+                       [list [expr {-$x1}] [expr {-$y1}] [expr {-$x0}] [expr {-$y0}]] \
+                       [list $y0 [expr {-$x1}] $y1 [expr {-$x0}]]
+    }
+    set outside [expr {$half + $frame}]
+    set frames [list \
+        [list -$outside -$outside $outside -$half] \
+        [list $half -$half $outside $outside] \
+        [list [expr {-$half + $gap}] $half $half $outside] \
+        [list -$outside -$half -$half $outside]]
+    dict create half $half frame $frames strips $strips tie [list $half -$outside $outside -$half]
 }
 
 proc lnasize::spiral::series {model f} {
-    set total 0.0
-    dict for {metal resistor} [dict get $model resistors] {
+    set sections [dict create]
+    dict for {name resistor} [dict get $model resistors] {
         dict with resistor {
-            set total [expr {$total + $dc * [skin $resistivity $thickness $f]}]
+            dict lappend sections $section [expr {$dc * [skin $resistivity $thickness $f]}]
         }
+    }
+    set total 0.0
+    dict for {section values} $sections {
+        set conductance 0.0
+        foreach value $values {
+            set conductance [expr {$conductance + 1.0 / $value}]
+        }
+        set total [expr {$total + 1.0 / $conductance}]
     }
     return $total
 }
@@ -322,8 +463,9 @@ proc lnasize::spiral::microns {value} {
 }
 
 # The device line of the schematic, sizes in metres.
-proc lnasize::spiral::line {name p1 p2 bulk n w s d {sub 1}} {
+proc lnasize::spiral::line {name p1 p2 bulk n w s d {sub 1} {kind plain}} {
     check $n $w $s $d
+    kind $kind
     foreach word [list $name $p1 $p2 $bulk] {
         if {![regexp {^[A-Za-z0-9_.\[\]]+$} $word]} {
             error "spiral line needs a plain name and three nodes, not '$word'"
@@ -339,6 +481,9 @@ proc lnasize::spiral::line {name p1 p2 bulk n w s d {sub 1}} {
     append text " nr_r=[expr {int(round($n))}]"
     if {!$sub} {
         append text " sub=0"
+    }
+    if {$kind ne "plain"} {
+        append text " $kind=1"
     }
     return $text
 }
@@ -374,7 +519,7 @@ proc lnasize::spiral::diameter {n w s target step} {
 # Q at f of the spiral on the given grid indices with the geometry, or
 # nothing when it misses the target. A spiral that resonates under the
 # margin has no Q.
-proc lnasize::spiral::candidate {metals n wide apart target f step} {
+proc lnasize::spiral::candidate {metals n wide apart target f step kind} {
     variable resonance
     set w [expr {$wide / double(round(1.0 / $step))}]
     set s [expr {$apart / double(round(1.0 / $step))}]
@@ -382,7 +527,7 @@ proc lnasize::spiral::candidate {metals n wide apart target f step} {
     if {$d eq "" || abs([inductance $n $w $s $d] / $target - 1) > 0.01} {
         return ""
     }
-    set model [elements $metals $n $w $s $d $f]
+    set model [elements $metals $n $w $s $d $f $kind]
     if {[lindex [impedance $model [expr {$resonance * $f}]] 1] <= 0} {
         return [list "" $n $wide $apart $d]
     }
@@ -392,8 +537,9 @@ proc lnasize::spiral::candidate {metals n wide apart target f step} {
 
 # A coarse scan of turns, width and spacing, then a finer walk in width
 # and spacing on the 0.01 um grid around the best point.
-proc lnasize::spiral::design {kit corner target f} {
+proc lnasize::spiral::design {kit corner target f {kind plain}} {
     variable resonance
+    kind $kind
     foreach {name value} [list "target inductance" $target frequency $f] {
         number $name $value
     }
@@ -407,7 +553,7 @@ proc lnasize::spiral::design {kit corner target f} {
     for {set n 1} {$n <= 12} {incr n} {
         foreach apart [list $closest [expr {$closest * 3 / 2}] [expr {$closest * 2}]] {
             for {set wide $narrowest} {$wide * $step <= 40e-6} {set wide [expr {int(ceil($wide * 1.15))}]} {
-                set found [candidate $metals $n $wide $apart $target $f $step]
+                set found [candidate $metals $n $wide $apart $target $f $step $kind]
                 if {$found eq ""} continue
                 set reached 1
                 if {[lindex $found 0] ne "" && ($best eq "" || [lindex $found 0] > [lindex $best 0])} {
@@ -431,7 +577,7 @@ proc lnasize::spiral::design {kit corner target f} {
             set next [expr {$wide + $dw}]
             set gap [expr {$apart + $ds}]
             if {$next < $narrowest || $gap < $closest} continue
-            set found [candidate $metals $n $next $gap $target $f $step]
+            set found [candidate $metals $n $next $gap $target $f $step $kind]
             if {[lindex $found 0] ne "" && [lindex $found 0] > [lindex $best 0]} {
                 set best $found
                 set moved 1
@@ -443,5 +589,5 @@ proc lnasize::spiral::design {kit corner target f} {
     }
     lassign $best q n wide apart d
     set count [expr {double(round(1.0 / $step))}]
-    evaluate $metals $n [expr {$wide / $count}] [expr {$apart / $count}] $d $f
+    evaluate $metals $n [expr {$wide / $count}] [expr {$apart / $count}] $d $f $kind
 }

@@ -13,7 +13,7 @@ namespace eval lnasize::stage1 {
     # share of the budget kept for the replica's mismatch (design review 12)
     variable reserve 0.92
     # budget range in mW for each kit and band, from the study in doc/lnasize.rst
-    variable workable {{sky130 2.4} {3.5 45}}
+    variable workable {{sky130 2.4} {4 45}}
     # the reference currents of the locked rows, and nominal
     variable scales {0.9 1.0 1.1}
     # the supply wire's resonance is damped by a MIM in series with a poly
@@ -21,7 +21,6 @@ namespace eval lnasize::stage1 {
     variable damping 80e-12
     variable damping_resistance 3.0
     variable tank_bypass 10e-12
-    variable feed_resistance 10.0
     # A poly resistor from out to vss gives the output a resistive path at
     # low frequency, where the DC block leaves it reflective and mu would
     # tend to 1 / |S22|.
@@ -29,6 +28,8 @@ namespace eval lnasize::stage1 {
     # noise figure that the scan charges the later stages with, in dB, until
     # they are sized (their own share in the budget is 0.3 dB behind 8 dB)
     variable following 3.0
+    # NF in dB by which a shielded or stacked spiral must beat the plain one
+    variable preference 0.05
 }
 
 # Admittance matrices (gate, drain, source; bulk grounded) of devices of
@@ -201,6 +202,7 @@ proc lnasize::stage1::output {design corner_data f maker} {
     set ld [dict get $design ld1_target]
     for {set step 0} {$step < 12} {incr step} {
         dict set design ld1 [{*}$maker ld1 $ld]
+        dict set design feed_resistance [feed_resistance $ld]
         set whole [circuit $design $corner_data]
         lassign [inverse [lnasize::noise::impedance [without $whole {ld1_ output_block output_shunt load}] $f d]] gd bd
         set tank [lmap element $whole {
@@ -223,7 +225,17 @@ proc lnasize::stage1::output {design corner_data f maker} {
     }
     dict set design ld1_target $ld
     dict set design ld1 [{*}$maker ld1 $ld]
+    dict set design feed_resistance [feed_resistance $ld]
     return $design
+}
+
+# The feed resistor damps the series resonance of Ld1 with the tank's
+# bypass MIM, below the band, at its characteristic impedance. At 10 ohm
+# that resonance left mu at 0.38 near 1.3 GHz at fast_cold with a
+# shielded Lg1 (doc/design_review.rst, C9).
+proc lnasize::stage1::feed_resistance {ld} {
+    variable tank_bypass
+    expr {sqrt($ld / $tank_bypass)}
 }
 
 proc lnasize::stage1::read_file {path} {
@@ -269,13 +281,20 @@ proc lnasize::stage1::kelvin {corner} {
     expr {[dict get $corner temp] + 273.15}
 }
 
-# Quality of the spirals that design picks, at a few inductances, for the
-# scan's series-only spirals.
+# Quality of the spirals that design picks, the best of the three kinds
+# at a few inductances, for the scan's series-only spirals.
 proc lnasize::stage1::quality {kit corner f} {
     set table {}
-    foreach l {0.3e-9 0.6e-9 1e-9 2e-9 3e-9 5e-9 7e-9 10e-9 14e-9} {
-        if {[catch {lnasize::spiral::design $kit $corner $l $f} model]} continue
-        lappend table $l [dict get $model Q]
+    foreach l {0.3e-9 0.6e-9 1e-9 2e-9 3e-9 5e-9 7e-9 10e-9 14e-9 20e-9} {
+        set best {}
+        foreach kind $lnasize::spiral::kinds {
+            if {[catch {lnasize::spiral::design $kit $corner $l $f $kind} model]} continue
+            if {$best eq "" || [dict get $model Q] > $best} {
+                set best [dict get $model Q]
+            }
+        }
+        if {$best eq ""} continue
+        lappend table $l $best
     }
     if {[llength $table] < 4} {
         error "too few spirals could be designed at [dict get $corner name] for the scan"
@@ -307,7 +326,7 @@ proc lnasize::stage1::scanned {quality f kelvin name l} {
 # with its inductance moved to l so that the match can step continuously.
 proc lnasize::stage1::real {kit corner f geometries name l} {
     set geometry [dict get $geometries $name]
-    set model [lnasize::spiral::model $kit $corner {*}[lmap key {n w s d} {dict get $geometry $key}] $f]
+    set model [lnasize::spiral::model $kit $corner {*}[lmap key {n w s d} {dict get $geometry $key}] $f [dict get $geometry kind]]
     dict set model L $l
     dict set model kelvin [kelvin $corner]
     return $model
@@ -315,7 +334,7 @@ proc lnasize::stage1::real {kit corner f geometries name l} {
 
 # The same spiral with its own inductance.
 proc lnasize::stage1::drawn {kit corner f geometry} {
-    set model [lnasize::spiral::model $kit $corner {*}[lmap key {n w s d} {dict get $geometry $key}] $f]
+    set model [lnasize::spiral::model $kit $corner {*}[lmap key {n w s d} {dict get $geometry $key}] $f [dict get $geometry kind]]
     dict set model kelvin [kelvin $corner]
     return $model
 }
@@ -444,6 +463,11 @@ proc lnasize::stage1::size {kit band budget folder runs} {
     dict set design target $target
     dict set design limit $limit
     dict set design budget $budget
+    lassign [least_mu $kit $folder [file join $runs stability] "the written stage"] mu where scale
+    if {$mu < 1.0} {
+        error [format "the sized stage is not stable: mu %.3f at %s with the reference at %s" $mu $where $scale]
+    }
+    dict set design mu [list $mu $where $scale]
     predict $kit $band $design $folder $runs
 }
 
@@ -512,7 +536,6 @@ proc lnasize::stage1::point {kit band current ratios excess folder pass} {
     variable input_block
     variable bias_resistance
     variable tank_bypass
-    variable feed_resistance
     variable output_shunt
     variable following
     variable pi
@@ -540,7 +563,7 @@ proc lnasize::stage1::point {kit band current ratios excess folder pass} {
         foreach cex $extra {
             set ct [expr {$cgs + $cex}]
             set design [dict create input_block $input_block bias_resistance $bias_resistance cex1 $cex output_block 1e-12 output_shunt $output_shunt \
-                tank_bypass $tank_bypass feed_resistance $feed_resistance \
+                tank_bypass $tank_bypass feed_resistance [feed_resistance 5e-9] \
                 lg1_target [expr {1.0 / ($omega * $omega * $ct)}] ls1_target [expr {50.0 * $ct / $gm}] ld1_target 5e-9]
             set maker [list lnasize::stage1::scanned [dict get $quality tt] $f [kelvin $tt]]
             dict set design lg1 [{*}$maker lg1 [dict get $design lg1_target]]
@@ -552,6 +575,15 @@ proc lnasize::stage1::point {kit band current ratios excess folder pass} {
                 set design [match $design [dict get $data tt $count] $f $maker]
             } message]} {
                 lappend scan [list $count $cex "no match: $message"]
+                continue
+            }
+            # a spiral larger than any that the designer made for the table
+            set largest [tcl::mathfunc::max {*}[dict keys [dict get $quality tt]]]
+            set over [lmap part {lg1 ls1 ld1} {
+                expr {[dict get $design ${part}_target] > $largest ? [format "%s %.2f nH" [string toupper $part 0 0] [expr {[dict get $design ${part}_target] * 1e9}]] : [continue]}
+            }]
+            if {[llength $over]} {
+                lappend scan [list $count $cex "no spiral: [join $over {, }] over the largest that the designer made for the scan, [format %.3g [expr {$largest * 1e9}]] nH"]
                 continue
             }
             set figures [dict create]
@@ -597,28 +629,86 @@ proc lnasize::stage1::point {kit band current ratios excess folder pass} {
         set count $snapped
     }
 
-    # the real spirals, sized again until Lg1, Ls1 and Ld1 move by under 1 %
-    set geometries [dict create]
-    for {set round 0} {$round < 8} {incr round} {
-        set moved 0.0
-        foreach part {lg1 ls1 ld1} {
-            set target [dict get $design ${part}_target]
-            if {[dict exists $geometries $part]} {
-                set moved [expr {max($moved, abs([dict get $geometries $part L] / $target - 1))}]
-            } else {
-                set moved 1.0
+    # M1 at slow_hot with the reference at 0.9, for the choice of kind
+    lnasize::spice::step "pass $pass: M1 at slow_hot with the reference at 0.9, its bias and admittances at each corner and its noise at slow_hot" \
+        [expr {2 * [llength $corners] + 3}]
+    set low [dict get [candidates $kit $band [expr {0.9 * $current}] $ratios [file join $folder reference-0.9] [list $count]] slow_hot $count]
+    set corners_data [dict map {name values} $data {dict get $values $count}]
+    dict set design fingers $count
+    dict set design replica $replica
+
+    # The real spirals of each kind, sized again until Lg1, Ls1 and Ld1
+    # move by under 1 % and their kinds stay. A chosen set whose stage falls
+    # under mu 1 in ngspice gives up the kind of one spiral, and the rounds
+    # start again without it.
+    set excluded [dict create]
+    set start $design
+    for {set attempt 1} {1} {incr attempt} {
+        set design $start
+        set geometries [dict create]
+        set kinds [dict create lg1 plain ls1 plain ld1 plain]
+        for {set round 0} {$round < 8} {incr round} {
+            set moved 0.0
+            set options [dict create]
+            foreach part {lg1 ls1 ld1} {
+                set target [dict get $design ${part}_target]
+                if {[dict exists $geometries $part]} {
+                    set moved [expr {max($moved, abs([dict get $geometries $part L] / $target - 1))}]
+                } else {
+                    set moved 1.0
+                }
+                # a kind that makes no spiral of the target stays out
+                set made 0
+                foreach kind $lnasize::spiral::kinds {
+                    if {[catch {lnasize::spiral::design $kit $tt $target $f $kind} option]} {
+                        dict set options $part $kind [dict create problem $option]
+                    } else {
+                        dict set options $part $kind $option
+                        incr made
+                    }
+                }
+                if {!$made} {
+                    error $option
+                }
             }
-            dict set geometries $part [lnasize::spiral::design $kit $tt $target $f]
+            lassign [choose $kit $f $design $corners_data $low $options $kinds $excluded] chosen_kinds figures
+            set changed [expr {$chosen_kinds ne $kinds}]
+            set kinds $chosen_kinds
+            foreach part {lg1 ls1 ld1} {
+                dict set geometries $part [dict get $options $part [dict get $kinds $part]]
+            }
+            if {$moved < 0.01 && !$changed} break
+            set maker [list lnasize::stage1::real $kit $tt $f $geometries]
+            set design [match $design [dict get $data tt $count] $f $maker]
+            set design [output $design [dict get $data tt $count] $f $maker]
+            set design [match $design [dict get $data tt $count] $f $maker]
         }
-        if {$moved < 0.01} break
-        set maker [list lnasize::stage1::real $kit $tt $f $geometries]
-        set design [match $design [dict get $data tt $count] $f $maker]
-        set design [output $design [dict get $data tt $count] $f $maker]
-        set design [match $design [dict get $data tt $count] $f $maker]
+        if {$moved >= 0.01 || $changed} {
+            error "the spirals did not settle within 1 % and on one kind each in 8 rounds"
+        }
+        set label "pass $pass: the stage with [join [lmap part {lg1 ls1 ld1} {format "%s %s" [string toupper $part 0 0] [dict get $kinds $part]}] {, }]"
+        lassign [stability $kit $band $design $geometries [file join $folder stability-$attempt] $label] mu where scale
+        set part [blame $kinds $figures]
+        if {$mu >= 1.0 || $part eq ""} break
+        dict set excluded $part [dict get $kinds $part] [format "the stage with it read mu %.3f at %s with the reference at %s" $mu $where $scale]
     }
-    if {$moved >= 0.01} {
-        error "the spirals did not settle within 1 % in 8 rounds"
-    }
+    dict set design mu [list $mu $where $scale]
+    dict set design excluded $excluded
+
+    # the candidates as the last round chose among them
+    set hot [lnasize::kit::corner $kit slow_hot]
+    dict set design options [dict map {part candidates} $figures {
+        dict map {kind values} $candidates {
+            set geometry [dict get $options $part $kind]
+            if {[dict exists $geometry problem]} {
+                dict merge $values [dict create chosen 0]
+            } else {
+                dict merge $values [dict create geometry [dict filter $geometry key n w s d L srf] q_tt [dict get $geometry Q] \
+                    q_hot [dict get [lnasize::spiral::model $kit $hot {*}[lmap key {n w s d} {dict get $geometry $key}] $f $kind] Q] \
+                    chosen [expr {$kind eq [dict get $kinds $part]}]]
+            }
+        }
+    }]
     dict set design geometries $geometries
     dict set design fingers $count
     dict set design replica $replica
@@ -628,6 +718,135 @@ proc lnasize::stage1::point {kit band current ratios excess folder pass} {
     dict set design scan $scan
     dict set design quality $quality
     return $design
+}
+
+# A candidate set of spirals: the design tuned again with them at tt,
+# the stage's NF at slow_hot with the reference at 0.9 (low), and the
+# worst S11 and least gain over the corners, all at the band centre.
+proc lnasize::stage1::tuned {kit f design data low geometries} {
+    set tt [lnasize::kit::corner $kit tt]
+    set maker [list lnasize::stage1::real $kit $tt $f $geometries]
+    set result [dict create nf {} s11 {} gain {}]
+    if {[catch {
+        set design [match $design [dict get $data tt] $f $maker]
+        set design [output $design [dict get $data tt] $f $maker]
+        set design [match $design [dict get $data tt] $f $maker]
+    } message]} {
+        dict set result problem $message
+        return $result
+    }
+    set worst -1e9
+    set least 1e9
+    foreach corner [dict get $kit corners] {
+        set name [dict get $corner name]
+        set trial $design
+        foreach part {lg1 ls1 ld1} {
+            dict set trial $part [real $kit $corner $f $geometries $part [dict get $design ${part}_target]]
+        }
+        set figures [evaluate $trial [dict get $data $name] $f]
+        set worst [expr {max($worst, [dict get $figures s11_db])}]
+        set least [expr {min($least, [dict get $figures s21_db])}]
+        if {$name eq "slow_hot"} {
+            dict set result nf [dict get [evaluate $trial $low $f] nf_db]
+        }
+    }
+    dict set result s11 $worst
+    dict set result gain $least
+    if {$worst > -12.0} {
+        dict set result problem [format "S11 %.1f dB" $worst]
+    } elseif {$least < 0.0} {
+        dict set result problem [format "gain %.1f dB" $least]
+    }
+    return $result
+}
+
+# The least Edwards-Sinsky mu from 0.1 to 20 GHz of the stage written in
+# design_folder, over the corners at the reference at 0.9 and 1.1, and
+# where it falls. The sizer's own model holds M1 at the band centre only,
+# so this is measured on the written netlist in ngspice.
+proc lnasize::stage1::least_mu {kit design_folder folder label} {
+    set scales {0.9 1.1}
+    lnasize::spice::step "$label, mu from 0.1 to 20 GHz at each corner with the reference at [join $scales { and }]" \
+        [expr {[llength [dict get $kit corners]] * [llength $scales]}]
+    set least {}
+    foreach corner [dict get $kit corners] {
+        foreach scale $scales {
+            set name [dict get $corner name]
+            set values [bench $kit $design_folder stage1_sp $corner [file join $folder $name-$scale] [list ibias_scale $scale]]
+            set mu [lnasize::spice::value $values mu_min $folder]
+            if {$least eq "" || $mu < [lindex $least 0]} {
+                set least [list $mu $name $scale]
+            }
+        }
+    }
+    return $least
+}
+
+# The same for the stage written with the given spirals into folder.
+proc lnasize::stage1::stability {kit band design geometries folder label} {
+    dict set design geometries $geometries
+    dict set design f [dict get $band centre]
+    file mkdir $folder
+    save $folder lna_sky130_stage1.spice [lnasize::writer::stage1 $kit [sizes $kit $design]]
+    save $folder stage1_sp.sp [lnasize::writer::sp_bench lna_sky130_stage1 $band]
+    least_mu $kit $folder $folder $label
+}
+
+# The kind of each spiral, chosen with the others at their kinds so far:
+# of the candidates that keep the scan's match and gain and are not
+# excluded, the least NF, with a kind other than plain charged the
+# preference. Returns the kinds and every candidate's figures.
+proc lnasize::stage1::choose {kit f design data low options kinds excluded} {
+    variable preference
+    set figures [dict create]
+    foreach part {lg1 ls1 ld1} {
+        set ranked {}
+        foreach kind $lnasize::spiral::kinds {
+            if {[dict exists $options $part $kind problem]} {
+                dict set figures $part $kind [dict create nf {} s11 {} gain {} problem [dict get $options $part $kind problem]]
+                continue
+            }
+            set geometries [dict map {name chosen} $kinds {dict get $options $name $chosen}]
+            dict set geometries $part [dict get $options $part $kind]
+            set result [tuned $kit $f $design $data $low $geometries]
+            if {[dict exists $excluded $part $kind] && ![dict exists $result problem]} {
+                dict set result problem [dict get $excluded $part $kind]
+            }
+            dict set figures $part $kind $result
+            if {![dict exists $result problem]} {
+                lappend ranked [list [expr {[dict get $result nf] + ($kind eq "plain" ? 0.0 : $preference)}] $kind]
+            }
+        }
+        if {![llength $ranked]} {
+            error "no kind of [string toupper $part 0 0] keeps the match and the gain: [join [lmap kind $lnasize::spiral::kinds {
+                format "%s %s" $kind [dict get $figures $part $kind problem]}] {, }]"
+        }
+        dict set kinds $part [lindex [lsort -real -index 0 $ranked] 0 1]
+    }
+    list $kinds $figures
+}
+
+# The spiral to give up when the chosen stage is not stable: of the spirals
+# of a kind other than plain, the one whose next best kind costs the least
+# NF, or nothing when every spiral is plain.
+proc lnasize::stage1::blame {kinds figures} {
+    set least {}
+    dict for {part kind} $kinds {
+        if {$kind eq "plain"} continue
+        set chosen [dict get $figures $part $kind nf]
+        set next {}
+        dict for {other values} [dict get $figures $part] {
+            if {$other eq $kind || [dict exists $values problem]} continue
+            if {$next eq "" || [dict get $values nf] < $next} {
+                set next [dict get $values nf]
+            }
+        }
+        set cost [expr {$next eq "" ? 1e9 : $next - $chosen}]
+        if {$least eq "" || $cost < [lindex $least 0]} {
+            set least [list $cost $part]
+        }
+    }
+    lindex $least 1
 }
 
 # The sizes of an nMOS, with the copies that its device line is written as
@@ -648,7 +867,6 @@ proc lnasize::stage1::sizes {kit design} {
     variable decoupling
     variable damping
     variable damping_resistance
-    variable feed_resistance
     dict with design {}
     dict create \
         m1 [transistor $kit $fingers $finger] \
@@ -664,7 +882,7 @@ proc lnasize::stage1::sizes {kit design} {
         output_shunt [dict create w 1e-6 l [grid [expr {$output_shunt * 1e-6 / [lnasize::kit::get $kit damping.sheet]}]]] \
         bias_resistor [dict create l 3.2e-06] \
         {*}[concat {*}[lmap part {lg1 ls1 ld1} {
-            list $part [dict filter [dict get $geometries $part] key n w s d]
+            list $part [dict filter [dict get $geometries $part] key n w s d kind]
         }]]
 }
 
@@ -739,7 +957,7 @@ proc lnasize::stage1::netlist {kit band design folder} {
     save $folder stage1_powerup_slow.sp [lnasize::writer::powerup_bench $cell 20u 40u 0.5n]
     set lines [list "# generated by lnasize size; do not edit"]
     dict for {key value} $sizes {
-        lappend lines [list $key [dict map {k v} $value {expr {[string is integer $v] ? $v : [format %.6g $v]}}]]
+        lappend lines [list $key [dict map {k v} $value {expr {[string is integer $v] || ![string is double $v] ? $v : [format %.6g $v]}}]]
     }
     save $folder stage1_sizes.tcl [join $lines \n]
     dict set design sizes $sizes

@@ -37,8 +37,16 @@ proc lnasize::writer::mim {name top bottom size} {
 }
 
 proc lnasize::writer::spiral {name p1 p2 bulk geometry} {
+    if {![dict exists $geometry kind]} {
+        error "spiral $name has no kind"
+    }
     dict with geometry {}
-    return "X$name $p1 $p2 $bulk inductor2 w=[number $w] s=[number $s] d=[number $d] nr_r=$n"
+    lnasize::spiral::kind $kind
+    set line "X$name $p1 $p2 $bulk inductor2 w=[number $w] s=[number $s] d=[number $d] nr_r=$n"
+    if {$kind ne "plain"} {
+        append line " $kind=1"
+    }
+    return $line
 }
 
 # The regulated replica bias of the gate node: the replica of M1's finger

@@ -10,6 +10,6 @@ tank_bypass {w 7.056e-5 l 7.056e-5}
 feed_resistor {w 4.82e-6 l 1e-6}
 output_shunt {w 1e-6 l 2.075e-5}
 bias_resistor {l 3.2e-6}
-lg1 {n 5 w 1.188e-5 s 1.6e-6 d 8.572e-5}
-ls1 {n 2 w 4.929e-5 s 1.6e-6 d 0.00014002}
-ld1 {n 5 w 1.216e-5 s 1.6e-6 d 8.323e-5}
+lg1 {n 5 w 1.188e-5 s 1.6e-6 d 8.572e-5 kind plain}
+ls1 {n 2 w 4.929e-5 s 1.6e-6 d 0.00014002 kind plain}
+ld1 {n 5 w 1.216e-5 s 1.6e-6 d 8.323e-5 kind plain}

@@ -26,4 +26,4 @@ A listed miss is a test that fails on a known weakness of the design or of a che
 
 `make layout` draws the stage in Magic, and `make signoff` runs `signoff run signoff/lna_sky130.toml` on it. `.ci/run` installs what it needs, builds every netlist and layout from source, runs the tests and both steps above, and prints `signoff/pending`, the list of figures and items not met yet.
 
-The sizer's manual is doc/lnasize.rst and the stage's datasheet doc/stage1_sky130.rst.
+The sizer's manual is doc/lnasize.rst, the spirals' is doc/spirals.rst and the stage's datasheet doc/stage1_sky130.rst.
