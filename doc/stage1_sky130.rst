@@ -72,7 +72,7 @@ Results after extraction
 ------------------------
 
 The figures below are from ``signoff run signoff/lna_sky130.toml`` in ``.ci/run``
-on a clean clone of commit ``8cb1b96``, on the project's own extraction of the
+on a clean clone of commit ``ba4f604``, on the project's own extraction of the
 layout. S11, NF over the band, gain and power are the worst of the reference
 current at 0.9 and 1.1 times nominal. The NF at the band centre is at the nominal
 reference current, beside the sizer's prediction for that corner.
@@ -81,14 +81,15 @@ reference current, beside the sizer's prediction for that corner.
 Corner      S11 worst  NF at the   Predicted   NF worst    Gain       Power
             (dB)       centre (dB) NF (dB)     (dB)        least (dB) most (mW)
 ==========  =========  ==========  ==========  ==========  =========  ===========
-tt          -25.34     2.63        2.52        2.71        6.66       4.91
-slow_hot    -25.92     3.87        3.69        3.98        5.14       4.19
-fast_cold   -18.46     1.54        1.47        1.58        8.32       5.70
+tt          -25.01     2.41        2.30        2.47        6.72       4.98
+slow_hot    -26.32     3.50        3.53        3.59        5.35       4.25
+fast_cold   -18.41     1.45        1.31        1.49        8.20       5.77
 ==========  =========  ==========  ==========  ==========  =========  ===========
 
 Every row of the stage holds at every corner. The NF over the band at slow_hot with
-the reference at 0.9 is 3.98 dB, where the stage on its plain mirror read 4.40 dB
-in the CI run of ``d1d6196``.
+the reference at 0.9 is 3.59 dB. The stage on its plain mirror read 4.40 dB in the
+CI run of ``d1d6196``, and on its replica bias with plain spirals 3.98 dB in the CI
+run of ``8cb1b96``. The row ``stage1_nf`` now binds the stage.
 
 The bias figures come from the same run. The stage current is the supply current
 less the reference, so it holds M1 and the loop's own current of about 27 uA.
@@ -98,22 +99,23 @@ Corner      Stage current at 0.9, 1.0    Headroom    Regulation  Phase
             and 1.1 times the reference  least (V)   worst (mV)  margin
             (mA)                                                 least (deg)
 ==========  ===========================  ==========  ==========  ==========
-tt          2.183, 2.402, 2.620          0.359       0.67        73.1
-slow_hot    2.070, 2.275, 2.477          0.323       1.46        75.8
-fast_cold   2.302, 2.536, 2.767          0.396       0.32        68.5
+tt          @TT                          0.359       0.67        73.2
+slow_hot    @SH                          0.323       1.46        75.8
+fast_cold   @FC                          0.396       0.32        68.6
 ==========  ===========================  ==========  ==========  ==========
 
-The stage current at the nominal reference spreads by 1.115 from slow_hot to
+The stage current at the nominal reference spreads by @SPREAD from slow_hot to
 fast_cold. The stage on its plain mirror spread M1's current by 1.77. The loop's
 margin is measured with 1 pF added on ``ibias``, and its loop gain reproduces the
 closed-loop impedance at ``ibias`` within 0.30 dB at every corner.
 
 With a supply wire of 0.2 to 1 nH between ``vdd`` and an ideal supply, the worst S11
-is -18.93 dB, the least mu over 0.1 to 20 GHz is 1.037, the gain changes by at most
-0.057 dB and the NF by at most 0.004 dB. After a 5 ns power-up through the wire the
+is -18.92 dB, the least mu over 0.1 to 20 GHz is 1.029, the gain changes by at most
+0.023 dB and the NF by at most 0.002 dB. After a 5 ns power-up through the wire the
 stage current settles within 1 % of its operating point and the output then swings
-by at most 0.0001 mV. After a 20 us power-up the current ends within 0.00001 % of
-its operating point.
+by at most 0.0002 mV. After a 20 us power-up the current ends within 0.00001 % of
+its operating point. The sizer measures the least mu of the written stage without
+a wire, 1.080 at slow_hot with the reference at 1.1.
 
 Corner crossings
 ----------------
@@ -121,7 +123,7 @@ Corner crossings
 The bias network was run outside CI at three crossings of process, temperature and
 supply, each with the passive corner that the locked corners pair with its process
 (high for ss, low for ff), by ``tclsh studies/crossings.tcl`` on the schematic of
-commit ``77d7ede``. It runs the op, loop and both power-up benches at 0.9, 1.0 and
+commit ``ba4f604``. It runs the op, loop and both power-up benches at 0.9, 1.0 and
 1.1 times the reference. The table gives the nominal reference, and the other two
 differ by under 0.15 mV in regulation, 1 mV in headroom and 1 degree in margin.
 
@@ -129,9 +131,9 @@ differ by under 0.15 mV in regulation, 1 mV in headroom and 1 degree in margin.
 Crossing                   Stage     Headroom   Regulation  Margin    Settled
                            (mA)      (V)        (mV)        (deg)     (ns)
 =========================  ========  =========  ==========  ========  =========
-ss, -40 C, 1.62 V          2.403     0.323      1.18        79.0      1377
-ss, 27 C, 1.62 V           2.335     0.323      1.26        78.6      1281
-ff, 85 C, 1.62 V           2.434     0.324      0.15        75.9      721
+ss, -40 C, 1.62 V          2.432     0.323      1.18        79.1      1401
+ss, 27 C, 1.62 V           2.369     0.323      1.26        78.7      1304
+ff, 85 C, 1.62 V           2.464     0.324      0.15        75.9      721
 =========================  ========  =========  ==========  ========  =========
 
 Settled is the time after the start of a 5 ns power-up at which the stage current
@@ -146,6 +148,7 @@ DRC is clean in Magic's full rules and in the kit's KLayout deck. ``signoff`` ca
 run LVS on a SKY130 cell with a spiral, so that item stands in ``signoff/pending``
 with a ``tool:`` reason. The stand-in, netgen on Magic's extraction with each spiral
 as a black box matched to its ``inductor2`` line, matches in ``make layout``. The
-spiral layout check reads each spiral back from the GDS, follows its DC path and
-resistance, keeps other shapes 10 um away and bounds the coupling of each pair of
-spirals, and passes on all three spirals in the same run.
+spiral layout check reads each spiral and its kind back from the GDS, follows its
+DC path and resistance with the stacked turns' met4 beside their met5, keeps other
+shapes 10 um away and bounds the coupling of each pair of spirals, and passes on
+all three spirals in the same run.

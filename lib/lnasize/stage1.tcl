@@ -13,7 +13,7 @@ namespace eval lnasize::stage1 {
     # share of the budget kept for the replica's mismatch (design review 12)
     variable reserve 0.92
     # budget range in mW for each kit and band, from the study in doc/lnasize.rst
-    variable workable {{sky130 2.4} {4 45}}
+    variable workable {{sky130 2.4} {4 60}}
     # the reference currents of the locked rows, and nominal
     variable scales {0.9 1.0 1.1}
     # the supply wire's resonance is damped by a MIM in series with a poly
@@ -238,6 +238,14 @@ proc lnasize::stage1::feed_resistance {ld} {
     expr {sqrt($ld / $tank_bypass)}
 }
 
+# The input matched, the output tuned, and the input matched again with
+# the spirals that maker gives.
+proc lnasize::stage1::tune {design data f maker} {
+    set design [match $design $data $f $maker]
+    set design [output $design $data $f $maker]
+    match $design $data $f $maker
+}
+
 proc lnasize::stage1::read_file {path} {
     if {![file readable $path]} {
         error "cannot read $path: run lnasize size first"
@@ -390,7 +398,7 @@ proc lnasize::stage1::workable {kit band budget} {
         error "a budget of [format %g $budget] mW is too small: $range, and under it the stage's gain falls below 0 dB at some corner before its input match is lost"
     }
     if {$budget > $high} {
-        error "a budget of [format %g $budget] mW is too large: $range, and over it no met5 spiral resonates high enough for the scan"
+        error "a budget of [format %g $budget] mW is too large: $range, and the sizer's study of the range stops there"
     }
 }
 
@@ -570,9 +578,7 @@ proc lnasize::stage1::point {kit band current ratios excess folder pass} {
             dict set design ls1 [{*}$maker ls1 [dict get $design ls1_target]]
             dict set design ld1 [{*}$maker ld1 [dict get $design ld1_target]]
             if {[catch {
-                set design [match $design [dict get $data tt $count] $f $maker]
-                set design [output $design [dict get $data tt $count] $f $maker]
-                set design [match $design [dict get $data tt $count] $f $maker]
+                set design [tune $design [dict get $data tt $count] $f $maker]
             } message]} {
                 lappend scan [list $count $cex "no match: $message"]
                 continue
@@ -679,9 +685,7 @@ proc lnasize::stage1::point {kit band current ratios excess folder pass} {
             }
             if {$moved < 0.01 && !$changed} break
             set maker [list lnasize::stage1::real $kit $tt $f $geometries]
-            set design [match $design [dict get $data tt $count] $f $maker]
-            set design [output $design [dict get $data tt $count] $f $maker]
-            set design [match $design [dict get $data tt $count] $f $maker]
+            set design [tune $design [dict get $data tt $count] $f $maker]
         }
         if {$moved >= 0.01 || $changed} {
             error "the spirals did not settle within 1 % and on one kind each in 8 rounds"
@@ -692,8 +696,6 @@ proc lnasize::stage1::point {kit band current ratios excess folder pass} {
         if {$mu >= 1.0 || $part eq ""} break
         dict set excluded $part [dict get $kinds $part] [format "the stage with it read mu %.3f at %s with the reference at %s" $mu $where $scale]
     }
-    dict set design mu [list $mu $where $scale]
-    dict set design excluded $excluded
 
     # the candidates as the last round chose among them
     set hot [lnasize::kit::corner $kit slow_hot]
@@ -728,9 +730,7 @@ proc lnasize::stage1::tuned {kit f design data low geometries} {
     set maker [list lnasize::stage1::real $kit $tt $f $geometries]
     set result [dict create nf {} s11 {} gain {}]
     if {[catch {
-        set design [match $design [dict get $data tt] $f $maker]
-        set design [output $design [dict get $data tt] $f $maker]
-        set design [match $design [dict get $data tt] $f $maker]
+        set design [tune $design [dict get $data tt] $f $maker]
     } message]} {
         dict set result problem $message
         return $result

@@ -335,7 +335,12 @@ proc lnasize::writer::powerup_bench {cell ramp stop step} {
         "let error = abs(stage/op1.settled_ma - 1)" \
         "let final_error_pct = error\[length(error)-1\]*100" \
         "print final_error_pct" \
+        "* a stage that ends outside 1 % has no settling time, and its measure fails" \
+        "if final_error_pct < 1" \
         "meas tran settle_time when error=0.01 cross=last" \
+        "else" \
+        "meas tran settle_time when error=-1" \
+        "end" \
         "let settle_ns = settle_time*1e9" \
         "print settle_ns"]
     if {$window} {
