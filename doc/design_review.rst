@@ -375,7 +375,7 @@ spirals.
        Lg1's substrate loss had hidden it.
      - high
      - The feed resistor is the characteristic impedance of that resonance,
-       the square root of Ld1 over the bypass, about 22 ohm, which took the
-       same stage to mu 0.98. The sizer also measures mu as in C5 and refuses a
-       written stage under 1.
+       the square root of Ld1 over the bypass, about 22 ohm. The sp bench on a
+       copy of the same stage with 22 ohm read mu 0.98 at fast_cold. The sizer
+       also measures mu as in C5 and refuses a written stage under 1.
      - ``supply-sweep-tt``, ``-slow_hot`` and ``-fast_cold``, ``stage1-mu-2``

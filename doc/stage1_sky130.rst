@@ -50,7 +50,8 @@ compensation       0.81 pF
 The spirals are met5 with a met4 underpass. A stacked spiral has met4 under its
 turns as well, joined by via4 (doc/spirals.rst). The sizer took the stacked Lg1
 and Ls1 for the stage's noise figure at slow_hot with the reference at 0.9, and
-gave up a shielded Lg1 whose stage read mu 0.862 at fast_cold. The sizing report,
+gave up a shielded Lg1 whose stage read mu 0.862 at fast_cold in its own ngspice
+run. The sizing report,
 ``designs/sky130_2.4/stage1_report.txt``, gives every other value, with the three
 candidates of each spiral.
 
@@ -72,7 +73,7 @@ Results after extraction
 ------------------------
 
 The figures below are from ``signoff run signoff/lna_sky130.toml`` in ``.ci/run``
-on a clean clone of commit ``ba4f604``, on the project's own extraction of the
+on a clean clone of commit ``91eba95``, on the project's own extraction of the
 layout. S11, NF over the band, gain and power are the worst of the reference
 current at 0.9 and 1.1 times nominal. The NF at the band centre is at the nominal
 reference current, beside the sizer's prediction for that corner.
@@ -99,15 +100,15 @@ Corner      Stage current at 0.9, 1.0    Headroom    Regulation  Phase
             and 1.1 times the reference  least (V)   worst (mV)  margin
             (mA)                                                 least (deg)
 ==========  ===========================  ==========  ==========  ==========
-tt          @TT                          0.359       0.67        73.2
-slow_hot    @SH                          0.323       1.46        75.8
-fast_cold   @FC                          0.396       0.32        68.6
+tt          2.217, 2.439, 2.657          0.359       0.67        73.2
+slow_hot    2.104, 2.311, 2.515          0.323       1.46        75.8
+fast_cold   2.338, 2.574, 2.806          0.396       0.32        68.6
 ==========  ===========================  ==========  ==========  ==========
 
-The stage current at the nominal reference spreads by @SPREAD from slow_hot to
+The stage current at the nominal reference spreads by 1.114 from slow_hot to
 fast_cold. The stage on its plain mirror spread M1's current by 1.77. The loop's
 margin is measured with 1 pF added on ``ibias``, and its loop gain reproduces the
-closed-loop impedance at ``ibias`` within 0.30 dB at every corner.
+closed-loop impedance at ``ibias`` within 0.301 dB at every corner.
 
 With a supply wire of 0.2 to 1 nH between ``vdd`` and an ideal supply, the worst S11
 is -18.92 dB, the least mu over 0.1 to 20 GHz is 1.029, the gain changes by at most
