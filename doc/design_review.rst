@@ -309,7 +309,7 @@ spirals.
      - The stacked spiral's oxide capacitance is met4's area and fringe with
        met5's fringe.
      - ``spiral-stack-2``, and ``extraction-capacitance-2``, where Magic's
-       capacitance of the stacked cell is 1.12 times the model's.
+       capacitance of the design's Ld1 drawn stacked is 1.06 times the model's.
    * - C2
      - The plan did not say whether the rule of self-resonance at 2.5 times
        the band centre holds for each kind. At Lg1's geometry the shielded

@@ -145,8 +145,8 @@ bulk pin and a p+ tap, and on a stacked side with more than 3 um of met4 bare of
 via4.
 
 Magic's capacitance of a drawn spiral cell stands against the model's 2 Cox + Cs
-at 0.94 for the plain spiral, 1.13 for the shielded one and 1.12 for the stacked
-one (test ``extraction-capacitance-2``). On a spiral much smaller than its strip
+at 1.14 for Lg1 drawn shielded, 0.94 for Ls1 drawn plain and 1.06 for Ld1 drawn
+stacked, the committed design's spirals (test ``extraction-capacitance-2``). On a spiral much smaller than its strip
 pitch, such as one turn of 1.6 um round a 4.8 um hole, the strips stop short of
 the diagonals over most of the turn, and the model's cover of 0.8 overstates the
 shield.

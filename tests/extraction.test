@@ -14,11 +14,20 @@ exec tclsh [file join $::home layout sky130 stage1.tcl] $sizes $schematic $out
 set extracted [file join $out lna_sky130_stage1.extracted.spice]
 exec tclsh [file join $::home layout sky130 extract.tcl] $out $extracted
 
-# a stage with a spiral of each kind, its loop drawn from the design's schematic
+# The design with a spiral of each kind, Lg1 shielded, Ls1 plain and Ld1
+# stacked, its loop drawn from the design's schematic.
 set kinds [file join $::scratch extraction_kinds]
 file delete -force $kinds
+set mixed_design [edited [file dirname $sizes] [file join $::scratch extraction_design] stage1_sizes.tcl {apply {{text} {
+    foreach {part kind} {lg1 shield ls1 plain ld1 stack} {
+        if {![regsub -line "^($part .kind )\\w+" $text "\\1$kind" text]} {
+            error "the sizes file has no $part line with a kind"
+        }
+    }
+    return $text
+}}}]
 file mkdir $kinds
-exec tclsh [file join $::home layout sky130 stage1.tcl] [file join $::home tests cases extraction_stage1_sizes.tcl] $schematic $kinds
+exec tclsh [file join $::home layout sky130 stage1.tcl] [file join $mixed_design stage1_sizes.tcl] $schematic $kinds
 set mixed [file join $kinds lna_sky130_stage1.extracted.spice]
 exec tclsh [file join $::home layout sky130 extract.tcl] $kinds $mixed
 

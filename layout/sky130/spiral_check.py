@@ -372,11 +372,7 @@ def own_loops(layout, cell):
     the conductors below met4 that close one together where none does alone. A loop that those draw in plan
     fails though their contacts may not join it."""
     def closed(region):
-        for polygon in region.merged().with_holes(1, None).each():
-            holes = (db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes()))
-            if any(hole.inside(db.Point(0, 0)) for hole in holes):
-                return True
-        return False
+        return around(region.merged(), db.Point(0, 0)) is not None
 
     regions = {name: shapes_of(layout, cell, layers) for name, layers in KEEP_OUT_LAYERS.items()}
     problems = [f"{name} of the spiral cell closes a loop around its centre" for name, region in regions.items()
@@ -641,14 +637,21 @@ def loops(layout, surroundings, target, trans, drawn):
     outline = drawn["outline"].transformed(trans)
     problems = []
     for name, layers in KEEP_OUT_LAYERS.items():
-        for polygon in surroundings.without(target, trans, layers).with_holes(1, None).each():
-            holes = (db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes()))
-            if any(hole.inside(centre) for hole in holes):
-                gap, _ = nearest(outline, db.Region(polygon))
-                problems.append(f"{name} closes a loop around the spiral, {gap * layout.dbu:.3f} um from the box "
-                                f"of its turns at its nearest")
-                break
+        polygon = around(surroundings.without(target, trans, layers), centre)
+        if polygon is not None:
+            gap, _ = nearest(outline, db.Region(polygon))
+            problems.append(f"{name} closes a loop around the spiral, {gap * layout.dbu:.3f} um from the box "
+                            f"of its turns at its nearest")
     return problems
+
+
+def around(region, point):
+    """The first polygon of region with a hole that holds point, or None."""
+    for polygon in region.with_holes(1, None).each():
+        holes = (db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes()))
+        if any(hole.inside(point) for hole in holes):
+            return polygon
+    return None
 
 
 def neumann(u, g):
