@@ -99,7 +99,8 @@ half the current over two sides, picked up evenly, so the frame adds a sixth of
 one half's met1 resistance. The li1 under the met1 is left out, about 1 % of it.
 On the Lg1 geometry of the first release the strips give 0.49 ohm and the frame
 2.35 ohm at tt, against a substrate branch of about 140 ohm, and a sum over the
-drawn strips agrees with the closed form within 2 % (test ``spiral-shield-2``).
+drawn strips agrees with the closed form within 2 % (tests ``spiral-shield-2`` and
+``-3``).
 
 Stacked spiral
 --------------
