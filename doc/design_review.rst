@@ -379,3 +379,123 @@ spirals.
        copy of the same stage with 22 ohm read mu 0.98 at fast_cold. The sizer
        also measures mu as in C5 and refuses a written stage under 1.
      - ``supply-sweep-tt``, ``-slow_hot`` and ``-fast_cold``, ``stage1-mu-2``
+
+Review of the amplifiers
+------------------------
+
+The plan for stages 2 and 3, the all-cascode reference and the cascade's
+sizing was reviewed before the amplifiers were sized, from issue 10, the
+locked table, the architecture's requirement sections and the changed plan
+alone. The reviewer ran short DC, AC, noise and mismatch decks on the kit's
+models with ideal loops, idealised spirals and an ideal tuned drain load, and
+did not run the real loops, the res and cap corners, the whole cascade or mu
+of the whole amplifier. The plan as reviewed biased stage 3 from a copy of
+the reference, one finger at the input stage's gate voltage into a pMOS
+mirror, feeding a cascoded replica held by a second loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The copy finger's drain sits on the pMOS diode at 0.58 to 0.79 V, so it
+       carries 12.9 to 17.2 uA against 25 uA in a replica finger, and stage 3's
+       current spreads by 1.31 over the corners.
+     - high
+     - The copy, its mirror, the cascoded replica and the second loop are
+       gone. Stage 3's gate takes the input stage's gate voltage through its
+       own 10 kohm, as stage 2's does. Under the plain replica a cascode
+       finger spreads by 1.033 over the corners with an ideal loop, and a
+       common-source finger by 1.083. This departs from the issue's cascoded
+       replica for stage 3 of the dual-CS amplifier. The reference keeps a
+       cascoded replica, which suits its cascodes (1.016) and would give
+       common-source stages 1.148.
+     - ``studies/bias/stage3.sh`` and its table in studies/bias/results.md,
+       and the rows ``amplifier_stage1_current`` to ``amplifier_stage3_current``
+       on the written netlist at every corner
+   * - D2
+     - With Lg1, Ls1 and Cex1 kept from the input stage, the interstage loads
+       M1's drain through Cgd and moves the input impedance from 40.7 - 31.3j
+       to 18.8 - 4.3j ohm when the drain load goes from 50 to 200 ohm.
+     - high
+     - Lg1 and Ls1 are matched again at tt in each amplifier, at every step of
+       the interstage search, with the later stages loading M1. Their kind is
+       the one of best Q at slow_hot. The input stage's scan of W1 and Cex1 is
+       ranked again with the later stages' noise factor that the amplifier
+       gives, and the input stage is sized again where another point would win.
+     - ``amplifier-ranked-1``, the prediction's S11 at every corner in the
+       report, and the ``s11`` row on the schematic in ``signoff``
+   * - D3
+     - S11 held at -12 dB at slow_hot with the reference at 0.9 alone reaches
+       about -8.3 dB at fast_cold with the reference at 1.1.
+     - medium
+     - The search holds S11 at -12 dB at the band centre at slow_hot with the
+       reference at 0.9, tt at 1.0 and fast_cold at 1.1, where the gain and
+       its Miller load on the input are highest.
+     - the ``s11`` row at every corner and both reference currents
+   * - D4
+     - A common-source stage with a tuned drain shows \|S11\| over 1 from 0.5 to
+       2 GHz, where its tank is inductive and Cgd gives the gate a negative
+       resistance. The first dual-CS amplifier sized without a stability term
+       read mu -1.22 at tt in ngspice, with S11 up to +1.8 dB near 1.6 GHz at
+       fast_cold.
+     - high
+     - A poly resistor across Ld1 and one across Ld2 join the search, which
+       holds \|S11\| under -1 dB at 0.45 to 0.85 of the band centre at tt and
+       fast_cold in its own model, the devices' susceptances scaled with
+       frequency. The written amplifier's least mu is measured in ngspice and
+       reported. An oscillation inside the chain that the ports do not show is
+       not checked.
+     - ``amplifier-stability-1`` (the model's S11 below the band against the
+       sp bench), and the ``stability`` row
+   * - D5
+     - At equal total current the reference's M1 carries 13 to 21 % less per
+       finger than the dual-CS amplifier's, worth about 0.14 dB of NF to the
+       dual-CS amplifier, and the totals are equal at tt alone.
+     - medium
+     - ``prove`` prints both amplifiers' supply currents beside the comparison
+       at every corner, and each report gives every stage's current. The
+       per-finger difference stays and is stated in doc/lna_sky130.rst.
+     - ``lnasize prove``'s comparison in CI
+   * - D6
+     - A one-finger copy and a one-finger replica give stage 3's current a
+       sigma of 14.2 % over 30 samples.
+     - medium
+     - Gone with D1. Stage 3 shares the 4-finger replica of stages 1 and 2.
+     - the ``gain_mismatch``, ``nf_mismatch`` and ``power_mismatch`` rows on the
+       schematic
+   * - D7
+     - The block current's sigma of 5.8 % and 30-sample maximum of +18.5 %
+       would break the 8 % mismatch reserve at fast_cold with the reference at
+       1.1.
+     - medium
+     - ``signoff`` runs the 30 samples at tt and the nominal reference, where
+       the amplifier draws about 9 mW, so the reserve stays at 8 %. The
+       figure came with the copy of D1.
+     - the ``power_mismatch`` row
+   * - D8
+     - The copy and its mirror alone draw 30 to 38 uA, and with the second
+       loop the bias network would pass the 50 uA of the bias requirements.
+     - medium
+     - Gone with D1. The reports print the reference and bias network's
+       current of each amplifier.
+     - the reports' current lines
+   * - D9
+     - Stage 2 has no replica of its own, as the issue asks. The plan had no
+       20 us power-up and no row for each stage's current.
+     - medium
+     - Stage 2 keeps the input stage's replica, a departure whose spread the
+       reviewer measured at 1.087. The amplifier has a 20 us power-up bench
+       and current rows for each stage.
+     - ``amplifier_powerup_slow`` and the stage current rows
+   * - D10
+     - The plan gave M1's excess over the finger ratio as 1.08 where the kit
+       gives 1.187 at tt with the drain at vdd.
+     - low
+     - The documents take the excess from the written netlist.
+     - the report's current lines

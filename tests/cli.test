@@ -80,12 +80,12 @@ proc failing_path {log status body} {
 
 test cli-ngspice-1 {an ngspice run that errors stops with its folder named and leaves no design} -body {
     lassign [failing cli-error.out 1] code line exists
-    list $code [string match "lnasize: ngspice failed in */runs/pass-1/bias/* Error: unknown subckt*" $line] $exists
+    list $code [string match "lnasize: ngspice failed in */runs/round-1/pass-1/bias/* Error: unknown subckt*" $line] $exists
 } -result {1 1 0}
 
 test cli-ngspice-2 {an ngspice run that does not converge stops even with exit status 0} -body {
     lassign [failing cli-timestep.out 0] code line exists
-    list $code [string match "lnasize: ngspice failed in */runs/pass-1/bias/*" $line] $exists
+    list $code [string match "lnasize: ngspice failed in */runs/round-1/pass-1/bias/*" $line] $exists
 } -result {1 1 0}
 
 test cli-prove-1 {proving a design that was never sized stops} -body {

@@ -94,3 +94,42 @@ test proof-prove-2 {the figure that prove prints is the bench's own} -body {
 } -result 1
 
 cleanupTests
+
+test proof-amplifier-1 {the amplifier's rows are the locked ones that one run judges and the project's own} -body {
+    lmap row [lnasize::proof::amplifier_rows $kit] {dict get $row name}
+} -result {s11 gain nf power nf_prediction stability s22 amplifier_stage1_current amplifier_stage2_current amplifier_stage3_current amplifier_headroom}
+
+# The comparison with each bench's figures given by a table of the
+# amplifier and the corner, in place of ngspice, and made-up reports.
+proc compared {noise} {
+    set folder [file join $::runs compared]
+    file mkdir $folder
+    foreach name {amplifier_report.txt cascode_report.txt} {
+        set handle [open [file join $folder $name] w]
+        foreach scale {0.9 1.0 1.1} {
+            puts $handle "  tt               $scale    2.500   -20.00    25.00   -15.00   1.600   10.00"
+        }
+        close $handle
+    }
+    set ::noise_table $noise
+    rename lnasize::amplifier::bench saved_bench
+    proc lnasize::amplifier::bench {kit kind folder bench corner runs {parameters {}}} {
+        set values [dict create s11_max_db -15 s21_min_db 20 s22_max_db -12 mu_min 1.2 nf_error_db 0.1 \
+            power_mw 9 supply_ma 5 headroom_v 0.35 final_error_pct 0.1 stage1_error_pct 0 stage2_error_pct 0 stage3_error_pct 0 nf_centre_db 2.6]
+        dict set values nf_max_db [dict get $::noise_table $kind-[dict get $corner name]]
+        return $values
+    }
+    set ::env(LNASIZE_JOBS) 1
+    try {
+        set text [dict get [lnasize::proof::amplifiers $::kit $::band $folder [file join $::runs compared-runs] {tt}] text]
+    } finally {
+        unset ::env(LNASIZE_JOBS)
+        rename lnasize::amplifier::bench {}
+        rename saved_bench lnasize::amplifier::bench
+    }
+    lmap line [split $text \n] {expr {[string match "  tt *reference*" $line] ? [regsub {.*: } $line ""] : [continue]}}
+}
+
+test proof-amplifier-2 {the comparison says which amplifier has the lower NF and by how much, in either order} -body {
+    list [compared {dualcs-tt 3.90 cascode-tt 4.15}] [compared {dualcs-tt 4.15 cascode-tt 3.90}]
+} -result {{{the dual-CS amplifier beats the reference by 0.250 dB} {the dual-CS amplifier beats the reference by 0.250 dB}} {{the dual-CS amplifier loses to the reference by 0.250 dB} {the dual-CS amplifier loses to the reference by 0.250 dB}}}

@@ -198,9 +198,11 @@ proc chosen_with {table {excluded {}}} {
             dict set options $part $kind [dict create kind $kind]
         }
     }
+    set ::env(LNASIZE_JOBS) 1
     try {
-        lindex [lnasize::stage1::choose {} 0 {} {} {} $options {lg1 plain ls1 plain ld1 plain} $excluded] 0
+        lindex [lnasize::stage1::choose {} 0 {} {} {} $options {lg1 plain ls1 plain ld1 plain} $excluded [file join $::runs choice]] 0
     } finally {
+        unset ::env(LNASIZE_JOBS)
         rename lnasize::stage1::tuned {}
         rename saved_tuned lnasize::stage1::tuned
     }
@@ -282,9 +284,11 @@ proc least_with {table} {
     proc lnasize::stage1::bench {kit design_folder bench corner folder parameters} {
         list mu_min [dict get $::mu_table [dict get $corner name]-[dict get $parameters ibias_scale]]
     }
+    set ::env(LNASIZE_JOBS) 1
     try {
         lnasize::stage1::least_mu $::kit {} [file join $::runs least] test
     } finally {
+        unset ::env(LNASIZE_JOBS)
         rename lnasize::stage1::bench {}
         rename saved_bench lnasize::stage1::bench
     }

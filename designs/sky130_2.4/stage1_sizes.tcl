@@ -3,7 +3,7 @@ m1 {fingers 90 width 5e-6 l 1.5e-7}
 replica {fingers 4 width 5e-6 l 1.5e-7}
 input_block {w 4.985e-5 l 4.985e-5}
 cex1 {w 4.85e-6 l 4.85e-6}
-output_block {w 2.318e-5 l 2.318e-5}
+output_block {w 2.319e-5 l 2.319e-5}
 decoupling {w 2.929e-5 l 2.929e-5 count 6}
 damping {w 7.056e-5 l 7.056e-5 count 8}
 damping_resistor {w 1.607e-5 l 1e-6}
@@ -11,6 +11,6 @@ tank_bypass {w 7.056e-5 l 7.056e-5}
 feed_resistor {w 2.17e-6 l 1e-6}
 output_shunt {w 1e-6 l 2.075e-5}
 bias_resistor {l 3.2e-6}
-lg1 {kind stack n 5 w 8.8e-6 s 1.6e-6 d 8.867e-5}
-ls1 {kind stack n 2 w 3.934e-5 s 1.6e-6 d 0.00012624}
-ld1 {kind plain n 5 w 1.212e-5 s 1.6e-6 d 8.357e-5}
+lg1 {kind stack n 5 w 8.74e-6 s 1.6e-6 d 8.879e-5}
+ls1 {kind stack n 2 w 3.951e-5 s 1.6e-6 d 0.00012599}
+ld1 {kind plain n 5 w 1.212e-5 s 1.6e-6 d 8.356e-5}

@@ -74,12 +74,22 @@ proc lnasize::complex::solve {matrix vector} {
         }
         set pivot [lindex $rows $column]
         set inverse [inverse [lindex $pivot $column]]
+        # a circuit matrix is sparse, so only the pivot row's nonzero
+        # entries are carried down
+        set nonzero {}
+        for {set j $column} {$j <= $n} {incr j} {
+            lassign [lindex $pivot $j] pr pi
+            if {$pr != 0 || $pi != 0} {
+                lappend nonzero $j $pr $pi
+            }
+        }
         for {set i [expr {$column + 1}]} {$i < $n} {incr i} {
             set row [lindex $rows $i]
-            set factor [mul [lindex $row $column] $inverse]
-            if {[lindex $factor 0] == 0 && [lindex $factor 1] == 0} continue
-            for {set j $column} {$j <= $n} {incr j} {
-                lset row $j [sub [lindex $row $j] [mul $factor [lindex $pivot $j]]]
+            lassign [mul [lindex $row $column] $inverse] fr fi
+            if {$fr == 0 && $fi == 0} continue
+            foreach {j pr pi} $nonzero {
+                lassign [lindex $row $j] rr ri
+                lset row $j [list [expr {$rr - ($fr * $pr - $fi * $pi)}] [expr {$ri - ($fr * $pi + $fi * $pr)}]]
             }
             lset rows $i $row
         }

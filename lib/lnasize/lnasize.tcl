@@ -6,7 +6,7 @@ namespace eval lnasize {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit spice complex spiral device noise stage1 writer report proof main} {
+foreach part {kit spice complex spiral device noise parallel stage1 amplifier writer report proof main} {
     set path [file join $lnasize::library $part.tcl]
     if {[file exists $path]} {
         source $path

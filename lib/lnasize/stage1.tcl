@@ -25,9 +25,11 @@ namespace eval lnasize::stage1 {
     # low frequency, where the DC block leaves it reflective and mu would
     # tend to 1 / |S22|.
     variable output_shunt 1000.0
-    # noise figure that the scan charges the later stages with, in dB, until
-    # they are sized (their own share in the budget is 0.3 dB behind 8 dB)
-    variable following 3.0
+    # The later stages' noise factor that the scan starts from, near what
+    # the amplifier's sizing gives at slow_hot with the reference at 0.9.
+    # The amplifier's own figure replaces it where the scan would choose
+    # another point with it (lnasize::amplifier::together).
+    variable later 3.5
     # NF in dB by which a shielded or stacked spiral must beat the plain one
     variable preference 0.05
 }
@@ -406,7 +408,7 @@ proc lnasize::stage1::workable {kit band budget} {
 # first estimated as equal at every corner, then taken from the written
 # netlist in ngspice until the stage's worst-case power lands on its share
 # of the budget less the mismatch reserve.
-proc lnasize::stage1::size {kit band budget folder runs} {
+proc lnasize::stage1::size {kit band budget folder runs {later {}}} {
     variable share
     variable reserve
     set corners [dict get $kit corners]
@@ -433,7 +435,7 @@ proc lnasize::stage1::size {kit band budget folder runs} {
     set kept {}
     for {set pass 1} {$pass <= $passes} {incr pass} {
         set pass_runs [file join $runs pass-$pass]
-        set design [point $kit $band $current $ratios $excess $pass_runs $pass]
+        set design [point $kit $band $current $ratios $excess $pass_runs $pass $later]
         set design [netlist $kit $band $design $folder]
         set design [measure $kit $design $folder [file join $pass_runs draws] $pass]
         dict set design passes $pass
@@ -504,28 +506,17 @@ proc lnasize::stage1::measure {kit design folder runs pass} {
 # for the corner's current, the admittance matrix at the band centre, and
 # the noise parameters at slow_hot.
 proc lnasize::stage1::candidates {kit band current ratios folder counts} {
-    variable finger
-    set f [dict get $band centre]
     set corners [dict get $kit corners]
     set hot [lnasize::kit::corner $kit slow_hot]
+    set jobs [file join $folder jobs [join $counts -]]
     set data [dict create]
-    foreach corner $corners {
-        set name [dict get $corner name]
-        set vdd [dict get $corner vdd]
-        set id [expr {$current * [dict get $ratios $name]}]
-        set devices {}
-        foreach count $counts {
-            set vgs [lnasize::device::bias $kit $corner [file join $folder bias $name-$count] $count $finger $id $vdd]
-            lappend devices [list $count $finger $vgs]
-        }
-        set measured [admittances $kit $corner [file join $folder admittance $name-[join $counts -]] $devices $vdd $f]
-        foreach count $counts device $devices entry $measured {
-            dict set data $name $count [dict create y [dict get $entry y] vgs [lindex $device 2] id [dict get $entry id] kelvin [kelvin $corner]]
-        }
+    foreach corner $corners values [lnasize::parallel::map [file join $jobs corners] \
+            [list lnasize::stage1::at_corner $kit $band $current $ratios $folder $counts] $corners] {
+        dict set data [dict get $corner name] $values
     }
-    foreach count $counts {
-        set vgs [dict get $data slow_hot $count vgs]
-        set noise [lnasize::device::noise $kit $hot [file join $folder noise slow_hot-$count] $count $finger $vgs [dict get $hot vdd] $f]
+    set noises [lnasize::parallel::map [file join $jobs noise] \
+        [list lnasize::stage1::noise_at $kit $band $folder [dict map {count values} [dict get $data slow_hot] {dict get $values vgs}]] $counts]
+    foreach count $counts noise $noises {
         foreach corner $corners {
             dict set data [dict get $corner name] $count noise $noise
         }
@@ -533,9 +524,37 @@ proc lnasize::stage1::candidates {kit band current ratios folder counts} {
     return $data
 }
 
+# The candidates' gate voltages and admittances at one corner.
+proc lnasize::stage1::at_corner {kit band current ratios folder counts corner} {
+    variable finger
+    set f [dict get $band centre]
+    set name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set id [expr {$current * [dict get $ratios $name]}]
+    set devices {}
+    foreach count $counts {
+        set vgs [lnasize::device::bias $kit $corner [file join $folder bias $name-$count] $count $finger $id $vdd]
+        lappend devices [list $count $finger $vgs]
+    }
+    set measured [admittances $kit $corner [file join $folder admittance $name-[join $counts -]] $devices $vdd $f]
+    set result [dict create]
+    foreach count $counts device $devices entry $measured {
+        dict set result $count [dict create y [dict get $entry y] vgs [lindex $device 2] id [dict get $entry id] kelvin [kelvin $corner]]
+    }
+    return $result
+}
+
+# One candidate's noise parameters at slow_hot, at the gate voltage of
+# gates, a dict of count and gate voltage.
+proc lnasize::stage1::noise_at {kit band folder gates count} {
+    variable finger
+    set hot [lnasize::kit::corner $kit slow_hot]
+    lnasize::device::noise $kit $hot [file join $folder noise slow_hot-$count] $count $finger [dict get $gates $count] [dict get $hot vdd] [dict get $band centre]
+}
+
 # The sizing at a stage current of M1 at tt (A), with the current at each
 # corner given as ratios to tt: candidates, the scan and the real spirals.
-proc lnasize::stage1::point {kit band current ratios excess folder pass} {
+proc lnasize::stage1::point {kit band current ratios excess folder pass {later {}}} {
     variable share
     variable finger
     variable fingers
@@ -545,8 +564,10 @@ proc lnasize::stage1::point {kit band current ratios excess folder pass} {
     variable bias_resistance
     variable tank_bypass
     variable output_shunt
-    variable following
     variable pi
+    if {$later eq ""} {
+        set later $lnasize::stage1::later
+    }
     set f [dict get $band centre]
     set omega [expr {2 * $pi * $f}]
     set corners [dict get $kit corners]
@@ -601,13 +622,18 @@ proc lnasize::stage1::point {kit band current ratios excess folder pass} {
                 }
                 dict set figures $name [evaluate $trial [dict get $data $name $count] $f]
             }
-            set gain [expr {10 ** ([dict get $figures slow_hot s21_db] / 10.0)}]
-            set nf [lnasize::noise::decibels [lnasize::noise::friis [list [dict get $figures slow_hot factor] [expr {10 ** ($following / 10.0)}]] [list $gain]]]
+            set trial $design
+            foreach part {lg1 ls1 ld1} {
+                dict set trial $part [lnasize::stage1::scanned [dict get $quality slow_hot] $f [kelvin $hot] $part [dict get $design ${part}_target]]
+            }
+            set own [available $trial [dict get $data slow_hot $count] $f]
+            set nf [lnasize::noise::decibels [lnasize::noise::friis [list [dict get $own factor] $later] [list [dict get $own gain]]]]
             set s11 [tcl::mathfunc::max {*}[lmap name $names {dict get $figures $name s11_db}]]
-            lappend scan [list $count $cex [format "NF %.2f dB at slow_hot (stage %.2f dB, gain %.1f dB), S11 %.1f dB worst, Lg1 %.2f nH, Ls1 %.3f nH" \
-                $nf [dict get $figures slow_hot nf_db] [dict get $figures slow_hot s21_db] $s11 [expr {[dict get $design lg1_target] * 1e9}] [expr {[dict get $design ls1_target] * 1e9}]]]
             # a match made by the spirals' loss alone leaves the stage no gain
             set least [tcl::mathfunc::min {*}[lmap name $names {dict get $figures $name s21_db}]]
+            lappend scan [list $count $cex [format "NF %.2f dB at slow_hot (stage %.2f dB, available gain %.1f dB), S11 %.1f dB worst, Lg1 %.2f nH, Ls1 %.3f nH" \
+                $nf [lnasize::noise::decibels [dict get $own factor]] [expr {10 * log10([dict get $own gain])}] $s11 [expr {[dict get $design lg1_target] * 1e9}] [expr {[dict get $design ls1_target] * 1e9}]] \
+                [dict create factor [dict get $own factor] gain [dict get $own gain] usable [expr {$s11 <= -12.0 && $least >= 0.0}]]]
             if {$s11 > -12.0 || $least < 0.0} continue
             if {![llength $best] || $nf < [lindex $best 0]} {
                 set best [list $nf $count $cex $design]
@@ -677,7 +703,7 @@ proc lnasize::stage1::point {kit band current ratios excess folder pass} {
                     error $option
                 }
             }
-            lassign [choose $kit $f $design $corners_data $low $options $kinds $excluded] chosen_kinds figures
+            lassign [choose $kit $f $design $corners_data $low $options $kinds $excluded [file join $folder jobs attempt-$attempt round-$round]] chosen_kinds figures
             set changed [expr {$chosen_kinds ne $kinds}]
             set kinds $chosen_kinds
             foreach part {lg1 ls1 ld1} {
@@ -717,9 +743,34 @@ proc lnasize::stage1::point {kit band current ratios excess folder pass} {
     dict set design current $current
     dict set design total [expr {$current / $share}]
     dict set design chosen $chosen
+    dict set design later $later
     dict set design scan $scan
     dict set design quality $quality
     return $design
+}
+
+# The stage's own noise factor and available gain from 50 ohm at the
+# drain, with the output's DC block, shunt and load taken off.
+proc lnasize::stage1::available {design data f} {
+    set elements [without [circuit $design $data] {output_block output_shunt load}]
+    set result [lnasize::noise::analyse $elements $f in d]
+    set zout [lnasize::noise::impedance [concat $elements {{Y source in 0 {0.02 0.0}}}] $f d]
+    dict create factor [dict get $result factor] gain [expr {[abs2 [dict get $result gain]] * 50.0 / [lindex $zout 0]}]
+}
+
+# The point of the scan with the least cascaded noise figure when the
+# later stages have noise factor later.
+proc lnasize::stage1::ranked {scan later} {
+    set best {}
+    foreach row $scan {
+        lassign $row count cex text figures
+        if {$figures eq "" || ![dict get $figures usable]} continue
+        set factor [lnasize::noise::friis [list [dict get $figures factor] $later] [list [dict get $figures gain]]]
+        if {![llength $best] || $factor < [lindex $best 0]} {
+            set best [list $factor $count $cex]
+        }
+    }
+    lrange $best 1 2
 }
 
 # A candidate set of spirals: the design tuned again with them at tt,
@@ -768,18 +819,26 @@ proc lnasize::stage1::least_mu {kit design_folder folder label} {
     set scales {0.9 1.1}
     lnasize::spice::step "$label, mu from 0.1 to 20 GHz at each corner with the reference at [join $scales { and }]" \
         [expr {[llength [dict get $kit corners]] * [llength $scales]}]
-    set least {}
+    set points {}
     foreach corner [dict get $kit corners] {
         foreach scale $scales {
-            set name [dict get $corner name]
-            set values [bench $kit $design_folder stage1_sp $corner [file join $folder $name-$scale] [list ibias_scale $scale]]
-            set mu [lnasize::spice::value $values mu_min $folder]
-            if {$least eq "" || $mu < [lindex $least 0]} {
-                set least [list $mu $name $scale]
-            }
+            lappend points [list $corner $scale]
+        }
+    }
+    set least {}
+    foreach point $points mu [lnasize::parallel::map [file join $folder jobs] [list lnasize::stage1::mu_at $kit $design_folder $folder] $points] {
+        lassign $point corner scale
+        if {$least eq "" || $mu < [lindex $least 0]} {
+            set least [list $mu [dict get $corner name] $scale]
         }
     }
     return $least
+}
+
+proc lnasize::stage1::mu_at {kit design_folder folder point} {
+    lassign $point corner scale
+    set values [bench $kit $design_folder stage1_sp $corner [file join $folder [dict get $corner name]-$scale] [list ibias_scale $scale]]
+    lnasize::spice::value $values mu_min $folder
 }
 
 # The same for the stage written with the given spirals into folder.
@@ -796,19 +855,26 @@ proc lnasize::stage1::stability {kit band design geometries folder label} {
 # of the candidates that keep the scan's match and gain and are not
 # excluded, the least NF, with a kind other than plain charged the
 # preference. Returns the kinds and every candidate's figures.
-proc lnasize::stage1::choose {kit f design data low options kinds excluded} {
+proc lnasize::stage1::choose {kit f design data low options kinds excluded folder} {
     variable preference
     set figures [dict create]
     foreach part {lg1 ls1 ld1} {
         set ranked {}
+        set sets {}
+        foreach kind $lnasize::spiral::kinds {
+            if {![dict exists $options $part $kind problem]} {
+                set geometries [dict map {name chosen} $kinds {dict get $options $name $chosen}]
+                dict set geometries $part [dict get $options $part $kind]
+                lappend sets $geometries
+            }
+        }
+        set results [lnasize::parallel::map [file join $folder choice $part] [list lnasize::stage1::tuned $kit $f $design $data $low] $sets]
         foreach kind $lnasize::spiral::kinds {
             if {[dict exists $options $part $kind problem]} {
                 dict set figures $part $kind [dict create nf {} s11 {} gain {} problem [dict get $options $part $kind problem]]
                 continue
             }
-            set geometries [dict map {name chosen} $kinds {dict get $options $name $chosen}]
-            dict set geometries $part [dict get $options $part $kind]
-            set result [tuned $kit $f $design $data $low $geometries]
+            set results [lassign $results result]
             if {[dict exists $excluded $part $kind] && ![dict exists $result problem]} {
                 dict set result problem [dict get $excluded $part $kind]
             }
@@ -926,15 +992,20 @@ proc lnasize::stage1::operating {kit design_folder corner folder {scale 1}} {
 # current at the nominal reference (W and A).
 proc lnasize::stage1::draws {kit folder runs} {
     set result [dict create]
-    foreach corner [dict get $kit corners] {
-        set name [dict get $corner name]
-        set op [bench $kit $folder stage1_op $corner [file join $runs $name-1.1] {ibias_scale 1.1}]
-        set power [expr {[lnasize::spice::value $op power_mw $runs] * 1e-3}]
-        set bias [operating $kit $folder $corner [file join $runs $name-1.0]]
-        set reference [expr {[dict get $corner vdd] * 1.1 * $lnasize::stage1::reference}]
-        dict set result $name [dict create power $power reference $reference id [dict get $bias id]]
+    set corners [dict get $kit corners]
+    foreach corner $corners values [lnasize::parallel::map [file join $runs jobs] [list lnasize::stage1::draw $kit $folder $runs] $corners] {
+        dict set result [dict get $corner name] $values
     }
     return $result
+}
+
+proc lnasize::stage1::draw {kit folder runs corner} {
+    set name [dict get $corner name]
+    set op [bench $kit $folder stage1_op $corner [file join $runs $name-1.1] {ibias_scale 1.1}]
+    set power [expr {[lnasize::spice::value $op power_mw $runs] * 1e-3}]
+    set bias [operating $kit $folder $corner [file join $runs $name-1.0]]
+    set reference [expr {[dict get $corner vdd] * 1.1 * $lnasize::stage1::reference}]
+    dict create power $power reference $reference id [dict get $bias id]
 }
 
 proc lnasize::stage1::save {folder name text} {
@@ -972,41 +1043,21 @@ proc lnasize::stage1::predict {kit band design folder runs} {
     set sizes [dict get $design sizes]
     set corners [dict get $kit corners]
     lnasize::spice::step "prediction at [llength $corners] corners and [llength $scales] reference currents" [expr {5 * [llength $corners] * [llength $scales]}]
-    set predictions [dict create]
+    set points {}
     foreach corner $corners {
-        set name [dict get $corner name]
         foreach scale $scales {
-            lassign [corner_design $kit $design $sizes $corner $scale $folder [file join $runs prediction]] drawn data
-            set centre [evaluate $drawn $data $f]
-            set worst -1e9
-            set least 1e9
-            foreach point [band_points $band] {
-                set figures [evaluate $drawn $data $point]
-                set worst [expr {max($worst, [dict get $figures s11_db])}]
-                set least [expr {min($least, [dict get $figures s21_db])}]
-            }
-            set values [dict create nf_db [dict get $centre nf_db] s11_db $worst s21_db $least \
-                shares [dict get $centre shares] vgs [dict get $data vgs] id [dict get $data id] stage [dict get $data stage]]
-            if {$scale == 1.0} {
-                set halved $drawn
-                dict set halved ls1 L [expr {[dict get $drawn ls1 L] / 2.0}]
-                set fault -1e9
-                foreach point [band_points $band] {
-                    set fault [expr {max($fault, [dict get [evaluate $halved $data $point] s11_db])}]
-                }
-                dict set values halved_s11_db $fault
-            }
-            if {$name eq "tt" && $scale == 1.0} {
-                set points {}
-                foreach zs {{50 0} {30 20} {80 -30} {40 -40} {70 40} {25 -10}} {
-                    set factor [dict get [lnasize::noise::analyse [circuit $drawn $data] $f in out $zs] factor]
-                    lassign [inverse $zs] gs bs
-                    lappend points [list $gs $bs $factor]
-                }
-                dict set design network [lnasize::noise::fit $points]
-            }
-            dict set predictions $name $scale $values
+            lappend points [list $corner $scale]
         }
+    }
+    set predictions [dict create]
+    foreach point $points values [lnasize::parallel::map [file join $runs prediction jobs] \
+            [list lnasize::stage1::predicted_at $kit $band $design $folder $runs] $points] {
+        lassign $point corner scale
+        if {[dict exists $values network]} {
+            dict set design network [dict get $values network]
+            dict unset values network
+        }
+        dict set predictions [dict get $corner name] $scale $values
     }
     dict set design predictions $predictions
     set rounded [dict map {name values} $predictions {
@@ -1018,6 +1069,44 @@ proc lnasize::stage1::predict {kit band design folder runs} {
     }]
     save $folder stage1_op.sp [lnasize::writer::op_bench lna_sky130_stage1 $currents $corners]
     return $design
+}
+
+# The prediction at one corner and reference current, with the input
+# network's noise parameters at tt and the nominal reference.
+proc lnasize::stage1::predicted_at {kit band design folder runs point} {
+    lassign $point corner scale
+    set f [dict get $design f]
+    set name [dict get $corner name]
+    lassign [corner_design $kit $design [dict get $design sizes] $corner $scale $folder [file join $runs prediction]] drawn data
+    set centre [evaluate $drawn $data $f]
+    set worst -1e9
+    set least 1e9
+    foreach frequency [band_points $band] {
+        set figures [evaluate $drawn $data $frequency]
+        set worst [expr {max($worst, [dict get $figures s11_db])}]
+        set least [expr {min($least, [dict get $figures s21_db])}]
+    }
+    set values [dict create nf_db [dict get $centre nf_db] s11_db $worst s21_db $least \
+        shares [dict get $centre shares] vgs [dict get $data vgs] id [dict get $data id] stage [dict get $data stage]]
+    if {$scale == 1.0} {
+        set halved $drawn
+        dict set halved ls1 L [expr {[dict get $drawn ls1 L] / 2.0}]
+        set fault -1e9
+        foreach frequency [band_points $band] {
+            set fault [expr {max($fault, [dict get [evaluate $halved $data $frequency] s11_db])}]
+        }
+        dict set values halved_s11_db $fault
+    }
+    if {$name eq "tt" && $scale == 1.0} {
+        set points {}
+        foreach zs {{50 0} {30 20} {80 -30} {40 -40} {70 40} {25 -10}} {
+            set factor [dict get [lnasize::noise::analyse [circuit $drawn $data] $f in out $zs] factor]
+            lassign [inverse $zs] gs bs
+            lappend points [list $gs $bs $factor]
+        }
+        dict set values network [lnasize::noise::fit $points]
+    }
+    return $values
 }
 
 # A copy of the cell with the regulating loop broken at the gate of the

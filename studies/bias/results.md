@@ -190,6 +190,20 @@ Under the kit's mismatch (`op.sp` with 30 seeds at tt, ss_cold and ff_hot), the 
 
 The values are the regulation error in mV. `margins.sp` gives each transistor's |Vds| less the Vdsat that BSIM4 reports. The least over the network is 0.225 V, at the pair in ff_hot, and 0.231 V at the tail in ss_cold.
 
+## Stage 3 of the dual-CS amplifier
+
+`stage3.sh` holds a replica finger's drain at 0.8 of vdd, as an ideal loop does, sets its gate for 25 uA, and reads one common-source finger and one cascode (a finger under a finger whose gate is on vdd) at that gate voltage, with their drains 30 mV under vdd. The replica is either a plain finger, as in the input stage, or a cascoded one. The currents are in uA.
+
+| Corner | CS, plain replica | cascode, plain replica | CS, cascoded replica | cascode, cascoded replica |
+| --- | --- | --- | --- | --- |
+| tt, 1.8 V, 27 C | 29.30 | 18.95 | 38.97 | 25.32 |
+| ss, 1.62 V, 85 C | 28.18 | 19.58 | 35.75 | 25.14 |
+| ff, 1.98 V, -40 C | 30.52 | 19.03 | 41.05 | 25.55 |
+| ss, 1.62 V, -40 C | 29.14 | 17.53 | 40.97 | 25.20 |
+| ff, 1.62 V, 85 C | 29.88 | 18.21 | 42.24 | 25.58 |
+
+Over tt, slow_hot and fast_cold, a cascode under the input stage's plain replica spreads by 1.033 and a common-source finger by 1.083. A cascoded replica would give the cascode 1.016 but the common-source stages 1.148, over the bias requirement of 1.12. So stages 1 and 2 of the dual-CS amplifier (common source) and stage 3 (a cascode) all take their gate voltage from the input stage's plain replica. The all-cascode reference, whose stages are all cascodes, takes it from a cascoded replica. The crossings are not part of the spread requirement; there the cascode under the plain replica reaches 1.117 of its least value.
+
 ## Open points
 
 The spread of 1.093 meets the row of 1.12 but not the goal near 1.085, for the reason under Fraction. M1 draws 2.539 mA at tt with the ratio of 24, and the ratio moves only in steps of whole fingers. The study does not cover the layout, the extraction or the source of the reference on the chip.
