@@ -133,3 +133,134 @@ carries 7 % less than the dual-CS amplifier's, and its later stages take the
 difference. The dual-CS amplifier's M1 has its drain near ``vdd``, above its
 replica's at 0.8 of ``vdd``, and carries more per finger than the replica, where
 the reference's M1 and its cascoded replica sit alike under their cascodes.
+
+Results on the schematic
+------------------------
+
+The figures below come from a clean clone of commit ``86f32a7``: ``lnasize
+prove`` for both amplifiers as ``.ci/run`` ran it there, and ``signoff run
+signoff/lna_sky130.toml`` for the dual-CS amplifier, run in that clone after
+``.ci/run`` had built the design and the layout. Both are on the schematics with
+the kit's models at each corner. S11 and S22 are the worst over the band, gain the least, NF the worst, and
+each is the worse of the reference at 0.9 and 1.1 times nominal. Power is the
+most, at 1.1. mu is the least from 0.1 to 20 GHz.
+
+=========  ==========  =========  ===========  =========  =========  ========
+lna_sky130 S11 (dB)    Gain (dB)  NF (dB)      S22 (dB)   Power      mu
+                                                          (mW)
+=========  ==========  =========  ===========  =========  =========  ========
+tt         -19.88      26.13      3.00         -12.47     9.47       1.099
+slow_hot   -18.46      20.49      4.68         -13.67     8.24       1.079
+fast_cold  -12.18      31.86      1.75         -6.54      10.76      1.125
+=========  ==========  =========  ===========  =========  =========  ========
+
+=================  ==========  =========  ===========  =========  =========  ========
+lna_sky130_cascode S11 (dB)    Gain (dB)  NF (dB)      S22 (dB)   Power      mu
+                                                                  (mW)
+=================  ==========  =========  ===========  =========  =========  ========
+tt                 -23.61      43.00      2.93         -12.60     9.46       1.100
+slow_hot           -22.29      36.15      4.51         -12.52     8.48       1.080
+fast_cold          -25.89      52.92      1.59         -7.82      10.42       1.125
+=================  ==========  =========  ===========  =========  =========  ========
+
+Every locked row of ``lna_sky130`` holds on its schematic but ``nf`` at slow_hot,
+4.68 dB with the reference at 0.9 and 4.44 dB at 1.1, and the stretch row ``s22``
+at fast_cold. The 30 mismatch samples at tt give a gain of 26.43 to 28.30 dB, an NF
+of 2.82 to 2.97 dB and a power of 8.16 to 9.70 mW. mu is set near 100 MHz by the
+1 kohm output shunt, where it tends to 1 / \|S22\|.
+
+Each stage's current in the dual-CS amplifier, from the op bench of the same run,
+is given below in mA at 0.9 and 1.1 times the reference. It spreads over the
+corners by at most 1.096 in stage 1, 1.089 in stage 2 and 1.053 in stage 3. Each
+lies within 0.004 % of the current that the sizer found in the written netlist,
+and ``vdd`` stands at least 0.322 V over ``ibias``. After a 5 ns and a 20 us
+power-up through a supply wire of 0.41 and 1 nH, the current ends within
+0.00002 % of its operating point.
+
+==========  ==============  ==============  ==============
+Corner      Stage 1         Stage 2         Stage 3
+==========  ==============  ==============  ==============
+tt          2.137, 2.555    1.453, 1.747    0.676, 0.825
+slow_hot    2.041, 2.432    1.393, 1.670    0.702, 0.861
+fast_cold   2.223, 2.665    1.509, 1.818    0.671, 0.817
+==========  ==============  ==============  ==============
+
+Prediction
+----------
+
+The sizer's Friis prediction at the band centre against the noise bench's NF
+there, from ``lnasize prove`` in the same run, in dB.
+
+==========  =========  =====================  =====================
+Corner      Reference  lna_sky130             lna_sky130_cascode
+                       (predicted, ngspice)   (predicted, ngspice)
+==========  =========  =====================  =====================
+tt         0.9        2.904, 2.984           2.748, 2.883
+tt         1.0        2.827, 2.902           2.673, 2.786
+tt         1.1        2.765, 2.835           2.612, 2.709
+slow_hot   0.9        4.658, 4.666           4.203, 4.439
+slow_hot   1.1        4.418, 4.427           3.984, 4.164
+fast_cold  0.9        1.614, 1.732           1.524, 1.573
+fast_cold  1.1        1.539, 1.644           1.453, 1.479
+==========  =========  =====================  =====================
+
+The prediction lies within 0.12 dB of ngspice for the dual-CS amplifier and within
+0.24 dB for the reference at every point, under the 0.5 dB of the locked row
+``nf_prediction``, which ``signoff`` judges at tt at 0.075 dB. The Friis cascade
+of the stages' noise factors and available gains equals the whole amplifier's
+noise factor in the sizer's model to nine digits (``amplifier-friis-1`` and
+``-2``), and the input stage's available gain agrees with ngspice's
+\|S21\|\ :sup:`2` / (1 - \|S22\|\ :sup:`2`) within 0.5 dB (``amplifier-gain-1``).
+
+Comparison
+----------
+
+At equal supply current the dual-CS amplifier loses to the all-cascode reference
+at every corner and reference current, by 0.08 to 0.21 dB of NF worst over the
+band, from ``lnasize prove`` in the same run.
+
+==========  =========  ===============  ===============  ===============
+Corner      Reference  Dual-CS NF (dB)  Cascode NF (dB)  Supply (mA),
+                                                         dual-CS and
+                                                         cascode
+==========  =========  ===============  ===============  ===============
+tt          0.9        3.002            2.926            4.377, 4.317
+tt          1.1        2.847            2.750            5.259, 5.255
+slow_hot    0.9        4.679            4.512            4.242, 4.302
+slow_hot    1.1        4.444            4.232            5.087, 5.232
+fast_cold   0.9        1.751            1.594            4.519, 4.317
+fast_cold   1.1        1.658            1.500            5.437, 5.261
+==========  =========  ===============  ===============  ===============
+
+The dual-CS amplifier's common-source stage 1 sees the interstage through M1's
+Cgd, so below the band, where Ld1 is inductive, its gate shows a negative
+resistance. The first sizing without a stability term read mu -1.22 in ngspice
+(design review D4). Holding \|S11\| under -1 dB from 0.45 to 0.85 of the band
+centre keeps Ld1 small and leaves stage 1 with 4.8 dB of available gain at
+slow_hot with the reference at 0.9, where stage 2 then adds about 1 dB. The
+reference's cascodes isolate M1's drain, so its stage 1 keeps 11.3 dB there. The
+supply currents agree within 1 % at tt with the nominal reference, where the
+sizer sets them equal, and within 5 % at the other points.
+
+Departures and open items
+-------------------------
+
+- Stage 2 has no replica of its own and stage 3 no cascoded replica with its own
+  loop, as issue 10 asked. Both take the input stage's gate voltage (Bias above,
+  design review D1 and D9).
+- ``nf`` misses on the schematic at slow_hot, and the dual-CS amplifier loses the
+  comparison. Both stand in ``signoff/pending`` with their figures.
+- The stretch row ``s22`` misses at fast_cold, -6.54 dB for the dual-CS amplifier
+  and -7.82 dB for the reference, where the output match set at slow_hot is
+  detuned.
+- Neither amplifier is drawn, so ``signoff`` fails every row of ``lna_sky130`` for
+  its layout, and the rows stand in ``signoff/pending`` with their schematic
+  figures. The planted copy with Ls1 halved comes with the layout. The sizer
+  predicts the dual-CS amplifier's copy at -7.19 dB worst at fast_cold, so the
+  ``s11`` row is expected to catch it there.
+- The sizer's model checks stability at the ports below the band only. An
+  oscillation inside the chain that the ports do not show is not checked, and
+  mu above the band rests on the sp bench alone.
+- The reference's stage 1 is matched again with its cascode, so its Lg1 and Ls1
+  differ from the dual-CS amplifier's, and neither amplifier's input network is
+  the input stage cell's.

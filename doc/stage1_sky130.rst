@@ -33,11 +33,11 @@ Part               Size
 =================  ==============================================================
 M1                 90 fingers of 5 um, L 0.15 um
 replica            4 fingers of 5 um, L 0.15 um
-Lg1                stacked, 5.06 nH, 5 turns, w 8.80 um, s 1.6 um, d 88.67 um,
+Lg1                stacked, 5.07 nH, 5 turns, w 8.74 um, s 1.6 um, d 88.79 um,
                    Q 6.22 at tt and 4.48 at slow_hot
-Ls1                stacked, 1.16 nH, 2 turns, w 39.34 um, s 1.6 um, d 126.24 um,
+Ls1                stacked, 1.16 nH, 2 turns, w 39.51 um, s 1.6 um, d 125.99 um,
                    Q 10.64 at tt and 7.75 at slow_hot
-Ld1                plain, 4.94 nH, 5 turns, w 12.12 um, s 1.6 um, d 83.57 um,
+Ld1                plain, 4.94 nH, 5 turns, w 12.12 um, s 1.6 um, d 83.56 um,
                    Q 5.08 at tt and 3.57 at slow_hot
 Cex1               50 fF
 input block        5 pF
@@ -50,7 +50,7 @@ compensation       0.81 pF
 The spirals are met5 with a met4 underpass. A stacked spiral has met4 under its
 turns as well, joined by via4 (doc/spirals.rst). The sizer took the stacked Lg1
 and Ls1 for the stage's noise figure at slow_hot with the reference at 0.9, and
-gave up a shielded Lg1 whose stage read mu 0.862 at fast_cold in its own ngspice
+gave up a shielded Lg1 whose stage read mu 0.853 at fast_cold in its own ngspice
 run. The sizing report,
 ``designs/sky130_2.4/stage1_report.txt``, gives every other value, with the three
 candidates of each spiral.
@@ -72,9 +72,9 @@ ibias    input      100 uA reference current, 90 to 110 uA, sunk by the replica 
 Results after extraction
 ------------------------
 
-The figures below are from ``signoff run signoff/lna_sky130.toml`` in ``.ci/run``
-on a clean clone of commit ``91eba95``, on the project's own extraction of the
-layout. S11, NF over the band, gain and power are the worst of the reference
+The figures below are from ``signoff run signoff/lna_sky130.toml`` on a clean
+clone of commit ``86f32a7``, after ``.ci/run`` had built its design and layout
+there, on the project's own extraction of the layout. S11, NF over the band, gain and power are the worst of the reference
 current at 0.9 and 1.1 times nominal. The NF at the band centre is at the nominal
 reference current, beside the sizer's prediction for that corner.
 
@@ -82,9 +82,9 @@ reference current, beside the sizer's prediction for that corner.
 Corner      S11 worst  NF at the   Predicted   NF worst    Gain       Power
             (dB)       centre (dB) NF (dB)     (dB)        least (dB) most (mW)
 ==========  =========  ==========  ==========  ==========  =========  ===========
-tt          -25.01     2.41        2.30        2.47        6.72       4.98
-slow_hot    -26.32     3.50        3.53        3.59        5.35       4.25
-fast_cold   -18.41     1.45        1.31        1.49        8.20       5.77
+tt          -24.95     2.41        2.30        2.47        6.72       4.98
+slow_hot    -26.38     3.50        3.53        3.59        5.35       4.25
+fast_cold   -18.37     1.45        1.31        1.49        8.21       5.77
 ==========  =========  ==========  ==========  ==========  =========  ===========
 
 Every row of the stage holds at every corner. The NF over the band at slow_hot with
@@ -100,7 +100,7 @@ Corner      Stage current at 0.9, 1.0    Headroom    Regulation  Phase
             and 1.1 times the reference  least (V)   worst (mV)  margin
             (mA)                                                 least (deg)
 ==========  ===========================  ==========  ==========  ==========
-tt          2.217, 2.439, 2.657          0.359       0.67        73.2
+tt          2.217, 2.439, 2.658          0.359       0.67        73.2
 slow_hot    2.104, 2.311, 2.515          0.323       1.46        75.8
 fast_cold   2.338, 2.574, 2.806          0.396       0.32        68.6
 ==========  ===========================  ==========  ==========  ==========
@@ -111,8 +111,8 @@ margin is measured with 1 pF added on ``ibias``, and its loop gain reproduces th
 closed-loop impedance at ``ibias`` within 0.301 dB at every corner.
 
 With a supply wire of 0.2 to 1 nH between ``vdd`` and an ideal supply, the worst S11
-is -18.92 dB, the least mu over 0.1 to 20 GHz is 1.029, the gain changes by at most
-0.023 dB and the NF by at most 0.002 dB. After a 5 ns power-up through the wire the
+is -18.89 dB, the least mu over 0.1 to 20 GHz is 1.030, the gain changes by at most
+0.024 dB and the NF by at most 0.002 dB. After a 5 ns power-up through the wire the
 stage current settles within 1 % of its operating point and the output then swings
 by at most 0.0002 mV. After a 20 us power-up the current ends within 0.00001 % of
 its operating point. The sizer measures the least mu of the written stage without

@@ -391,49 +391,6 @@ proc lnasize::amplifier::operating {kit kind folder corner scale runs} {
     return $result
 }
 
-# Admittance matrices (gate, drain, source) of devices at their gate,
-# drain and bulk voltages, from one ngspice run, the bulk held at DC.
-proc lnasize::amplifier::admittances {kit corner runs devices f} {
-    set deck "* device admittances\n[lnasize::spice::header $kit $corner]\n"
-    set n 0
-    foreach device $devices {
-        lassign $device fingers width vgs vds vbs
-        append deck "vg$n g$n 0 dc $vgs ac 0\nvd$n d$n 0 dc $vds ac 0\nvs$n s$n 0 dc 0 ac 0\nvb$n b$n 0 dc $vbs\n"
-        append deck [lnasize::spice::for_ngspice $kit [lnasize::device::instance $kit xm$n d$n g$n s$n b$n $fingers $width]] \n
-        incr n
-    }
-    append deck ".control\nop\n"
-    foreach terminal {g d s} {
-        for {set i 0} {$i < $n} {incr i} {
-            append deck "alter v$terminal$i acmag=1\n"
-        }
-        append deck "ac lin 1 $f $f\n"
-        for {set i 0} {$i < $n} {incr i} {
-            foreach into {g d s} {
-                append deck "let y${into}${terminal}r$i = real(-i(v$into$i))\nlet y${into}${terminal}i$i = imag(-i(v$into$i))\n"
-                append deck "print y${into}${terminal}r$i y${into}${terminal}i$i\n"
-            }
-            append deck "alter v$terminal$i acmag=0\n"
-        }
-    }
-    append deck ".endc\n.end\n"
-    set values [lnasize::spice::run $runs $deck]
-    set result {}
-    for {set i 0} {$i < $n} {incr i} {
-        set rows {}
-        foreach into {g d s} {
-            set row {}
-            foreach terminal {g d s} {
-                lappend row [list [lnasize::spice::value $values y${into}${terminal}r$i $runs] \
-                                  [lnasize::spice::value $values y${into}${terminal}i$i $runs]]
-            }
-            lappend rows $row
-        }
-        lappend result $rows
-    }
-    return $result
-}
-
 # The fingers of each signal device of an amplifier.
 proc lnasize::amplifier::fingers {kind design} {
     set result [dict create m1 [dict get $design fingers1] m2 [dict get $design fingers2] m3 [dict get $design fingers3] m4 [dict get $design fingers3]]
@@ -457,7 +414,7 @@ proc lnasize::amplifier::characterise {kit kind design folder corner scale runs 
     dict for {device count} $counts {
         lappend list [list $count $width {*}[lmap key {vgs vds vbs} {dict get $point $device $key}]]
     }
-    set matrices [admittances $kit $corner [file join $runs admittance] $list $f]
+    set matrices [lmap entry [lnasize::stage1::admittances $kit $corner [file join $runs admittance] $list {} $f] {dict get $entry y}]
     set data [dict create kelvin [lnasize::stage1::kelvin $corner] point $point]
     foreach device [dict keys $counts] entry $list y $matrices {
         lassign $entry count - vgs vds
@@ -670,6 +627,7 @@ proc lnasize::amplifier::drawn {kit kind design corner} {
 # What the written cell draws at each corner with the reference at 1.1,
 # the worst of it, where, and the later stages' share of the worst (W).
 proc lnasize::amplifier::draws {kit kind folder runs} {
+    lnasize::spice::step "[dict get $lnasize::amplifier::cells $kind]: power at 1.1 times the reference at each corner" [llength [dict get $kit corners]]
     set worst 0.0
     set result [dict create]
     foreach corner [dict get $kit corners] {
@@ -898,6 +856,7 @@ proc lnasize::amplifier::size {kit band stage1 budget folder runs} {
                 # the later stages' power follows their fingers
                 set next [expr {max(2, int(round($total * ($target - $worst + $later) / $later)))}]
             } else {
+                lnasize::spice::step "$cell: supply current at tt" 1
                 set values [bench $kit $kind $folder op $tt [file join $runs $kind pass-$pass tt]]
                 set supply [lnasize::spice::value $values supply_ma $runs]
                 set wanted [dict get $result dualcs supply]
@@ -917,6 +876,7 @@ proc lnasize::amplifier::size {kit band stage1 budget folder runs} {
             dict set design budget $budget
             dict set design drawing $where
             dict set design powers $powers
+            lnasize::spice::step "$cell: supply current at tt" 1
             set values [bench $kit $kind $folder op $tt [file join $runs $kind tt]]
             dict set design supply [lnasize::spice::value $values supply_ma $runs]
         } else {
@@ -970,12 +930,7 @@ proc lnasize::amplifier::together {kit band budget folder runs} {
 # The cascaded NF in dB that the scan's point again would gain over the
 # chosen one with the later stages' noise factor later.
 proc lnasize::amplifier::gained {scan later chosen again} {
-    set factors [dict create]
-    foreach row $scan {
-        lassign $row count cex text figures
-        if {$figures eq ""} continue
-        dict set factors [list $count $cex] [lnasize::noise::friis [list [dict get $figures factor] $later] [list [dict get $figures gain]]]
-    }
+    set factors [lnasize::stage1::cascaded $scan $later]
     foreach point [list $chosen $again] {
         if {![dict exists $factors $point]} {
             error "the input stage's scan has no point of [lindex $point 0] fingers and [format %.0f [expr {[lindex $point 1] * 1e15}]] fF"

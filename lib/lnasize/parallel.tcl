@@ -82,12 +82,17 @@ proc lnasize::parallel::map {folder command arguments} {
     }
 }
 
-# A child's output read as it comes; at its end the child is closed and
-# its failure, if any, kept.
+# A child's output read as it comes, its announcements passed on; at its
+# end the child is closed and its failure, if any, kept.
 proc lnasize::parallel::finished {pipe result} {
     variable failures
     variable running
-    read $pipe
+    # the child's announcements of its steps pass on to this stderr
+    while {[gets $pipe line] >= 0} {
+        if {[string match "lnasize: *" $line]} {
+            puts stderr $line
+        }
+    }
     if {![eof $pipe]} return
     fconfigure $pipe -blocking 1
     if {[catch {close $pipe} message]} {

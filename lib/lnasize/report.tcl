@@ -18,7 +18,7 @@ proc lnasize::report::stage1 {kit band design} {
             $replica $fingers [expr {double($fingers) / $replica}] $excess] \
         [format "  M1's current in the written netlist over tt's, nominal reference: %s" \
             [join [lmap {name value} $ratios {format "%s %.3f" $name $value}] ", "]] \
-        [format "  M1 %.3f mA at tt, nominal reference; amplifier total %.3f mA at tt" [expr {$current * 1e3}] [expr {$total * 1e3}]] \
+        [format "  M1 %.3f mA at tt, nominal reference" [expr {$current * 1e3}]] \
         [format "  worst-case power %.3f mW at %s with the reference at 1.1, against the stage's share of %.3f mW (%.3f of the %g mW budget); %.0f %% of the share kept for the replica's mismatch; the design of sizing pass %d" \
             [expr {$worst * 1e3}] $drawing [expr {$limit * 1e3}] $lnasize::stage1::share [expr {$budget * 1e3}] \
             [expr {(1 - $lnasize::stage1::reserve) * 100}] $passes] \

@@ -1,7 +1,7 @@
 namespace eval lnasize::stage1 {
     namespace import ::lnasize::complex::*
     variable pi [expr {acos(-1)}]
-    # stage shares of the total current (architecture budget table)
+    # the stage's share of the budget (architecture budget table)
     variable share 0.519
     variable finger 5e-6
     variable fingers {16 24 32 48 64 80 96}
@@ -35,14 +35,23 @@ namespace eval lnasize::stage1 {
 }
 
 # Admittance matrices (gate, drain, source; bulk grounded) of devices of
-# the given finger counts at their gate voltages, from one ngspice run.
+# the given finger counts at their gate voltages, from one ngspice run. A
+# device given as {fingers width vgs vds vbs} takes its own drain voltage,
+# and its bulk is held at vbs, at AC ground.
 proc lnasize::stage1::admittances {kit corner folder devices vds f} {
     set deck "* device admittances\n[lnasize::spice::header $kit $corner]\n"
     set n 0
     foreach device $devices {
-        lassign $device fingers width vgs
-        append deck "vg$n g$n 0 dc $vgs ac 0\nvd$n d$n 0 dc $vds ac 0\nvs$n s$n 0 dc 0 ac 0\n"
-        append deck [lnasize::spice::for_ngspice $kit [lnasize::device::instance $kit xm$n d$n g$n s$n 0 $fingers $width]] \n
+        set bulk 0
+        if {[llength $device] == 5} {
+            lassign $device fingers width vgs drain vbs
+            append deck "vg$n g$n 0 dc $vgs ac 0\nvd$n d$n 0 dc $drain ac 0\nvs$n s$n 0 dc 0 ac 0\nvb$n b$n 0 dc $vbs\n"
+            set bulk b$n
+        } else {
+            lassign $device fingers width vgs
+            append deck "vg$n g$n 0 dc $vgs ac 0\nvd$n d$n 0 dc $vds ac 0\nvs$n s$n 0 dc 0 ac 0\n"
+        }
+        append deck [lnasize::spice::for_ngspice $kit [lnasize::device::instance $kit xm$n d$n g$n s$n $bulk $fingers $width]] \n
         incr n
     }
     append deck ".control\nop\n"
@@ -555,7 +564,6 @@ proc lnasize::stage1::noise_at {kit band folder gates count} {
 # The sizing at a stage current of M1 at tt (A), with the current at each
 # corner given as ratios to tt: candidates, the scan and the real spirals.
 proc lnasize::stage1::point {kit band current ratios excess folder pass {later {}}} {
-    variable share
     variable finger
     variable fingers
     variable extra
@@ -741,7 +749,6 @@ proc lnasize::stage1::point {kit band current ratios excess folder pass {later {
     dict set design fingers $count
     dict set design replica $replica
     dict set design current $current
-    dict set design total [expr {$current / $share}]
     dict set design chosen $chosen
     dict set design later $later
     dict set design scan $scan
@@ -758,19 +765,29 @@ proc lnasize::stage1::available {design data f} {
     dict create factor [dict get $result factor] gain [expr {[abs2 [dict get $result gain]] * 50.0 / [lindex $zout 0]}]
 }
 
+# The cascaded noise factor of each point of the scan that keeps the
+# match and the gain, when the later stages have noise factor later, by
+# its finger count and Cex1.
+proc lnasize::stage1::cascaded {scan later} {
+    set result [dict create]
+    foreach row $scan {
+        lassign $row count cex text figures
+        if {$figures eq "" || ![dict get $figures usable]} continue
+        dict set result [list $count $cex] [lnasize::noise::friis [list [dict get $figures factor] $later] [list [dict get $figures gain]]]
+    }
+    return $result
+}
+
 # The point of the scan with the least cascaded noise figure when the
 # later stages have noise factor later.
 proc lnasize::stage1::ranked {scan later} {
     set best {}
-    foreach row $scan {
-        lassign $row count cex text figures
-        if {$figures eq "" || ![dict get $figures usable]} continue
-        set factor [lnasize::noise::friis [list [dict get $figures factor] $later] [list [dict get $figures gain]]]
+    dict for {point factor} [cascaded $scan $later] {
         if {![llength $best] || $factor < [lindex $best 0]} {
-            set best [list $factor $count $cex]
+            set best [list $factor $point]
         }
     }
-    lrange $best 1 2
+    lindex $best 1
 }
 
 # A candidate set of spirals: the design tuned again with them at tt,

@@ -378,9 +378,9 @@ proc lnasize::writer::nmos {kit name drain gate source size} {
 # The dual-CS amplifier or its all-cascode reference, of kit devices and
 # inductor2 lines. Every stage of the dual-CS amplifier takes its gate
 # voltage from the input stage's replica through its own poly resistor:
-# M1 and M2 have the replica's finger with their drains near vdd, and the
-# cascode of stage 3 under vdd keeps M3's current within 1.04 over the
-# corners (doc/design_review.rst, D1). In the reference every stage is
+# M1 and M2 have the replica's finger with their drains near vdd, and
+# stage 3's cascode spreads by 1.033 over the corners under an ideal loop
+# (studies/bias/stage3.sh, doc/design_review.rst D1). In the reference every stage is
 # the same cascode, so one cascoded replica on ibias biases all three.
 proc lnasize::writer::amplifier {kit kind cell sizes} {
     dict with sizes {}
