@@ -182,7 +182,7 @@ proc lnasize::amplifier::resonate {kind design data f part node maker} {
 }
 
 # Ld3 and the output block for a conjugate match of stage 3's drain into
-# 50 ohm, as the input stage's output is matched.
+# 50 ohm, by the input stage's own step.
 proc lnasize::amplifier::output {kind design data f maker} {
     variable pi
     set w [expr {2 * $pi * $f}]
@@ -193,25 +193,14 @@ proc lnasize::amplifier::output {kind design data f maker} {
         dict set design ld3 [{*}$maker ld3 $ld]
         dict set design feed3 [lnasize::stage1::feed_resistance $ld]
         set elements [whole $kind $design $data]
-        set drain [lmap element $elements {
-            set name [lindex $element 1]
-            expr {[string match ld3_* $name] || $name in {tank3_bypass feed3 output_block output_shunt load} ? [continue] : $element}
-        }]
-        lassign [inverse [lnasize::noise::impedance $drain $f d3]] gd bd
+        lassign [inverse [lnasize::noise::impedance [lnasize::stage1::without $elements {ld3_ tank3_bypass feed3 output_block output_shunt load}] $f d3]] gd bd
         set tank [lmap element $elements {
             set name [lindex $element 1]
             expr {[string match ld3_* $name] || $name in {tank3_bypass feed3} ? $element : [continue]}
         }]
         lassign [inverse [lnasize::noise::impedance $tank $f d3]] gtank btank
-        set target [expr {min($gd + $gtank, 0.0195)}]
-        set c [expr {sqrt($target / ($load - $load * $load * $target)) / $w}]
-        set bload [expr {$w * $c / (1.0 + $w * $w * $c * $c * $load * $load)}]
+        lassign [lnasize::stage1::conjugate $gd $bd $gtank $btank $load $w $ld M4 Ld3] c next
         dict set design output_block $c
-        set inverse [expr {$bd + $bload + $btank + 1.0 / ($w * $ld)}]
-        if {$inverse <= 0} {
-            error "the drain of M4 is inductive at the band centre, so Ld3 cannot tune it"
-        }
-        set next [expr {1.0 / ($w * $inverse)}]
         set done [expr {abs($next - $ld) < 1e-3 * $ld}]
         set ld $next
         if {$done} break

@@ -221,15 +221,8 @@ proc lnasize::stage1::output {design corner_data f maker} {
             expr {[string match ld1_* $name] || $name in {tank_bypass feed} ? $element : [continue]}
         }]
         lassign [inverse [lnasize::noise::impedance $tank $f d]] gtank btank
-        set target [expr {min($gd + $gtank, 0.0195)}]
-        set c [expr {sqrt($target / ($load - $load * $load * $target)) / $w}]
-        set bload [expr {$w * $c / (1.0 + $w * $w * $c * $c * $load * $load)}]
+        lassign [conjugate $gd $bd $gtank $btank $load $w $ld M1 Ld1] c next
         dict set design output_block $c
-        set inverse [expr {$bd + $bload + $btank + 1.0 / ($w * $ld)}]
-        if {$inverse <= 0} {
-            error "the drain of M1 is inductive at the band centre, so Ld1 cannot tune it"
-        }
-        set next [expr {1.0 / ($w * $inverse)}]
         set done [expr {abs($next - $ld) < 1e-3 * $ld}]
         set ld $next
         if {$done} break
@@ -238,6 +231,21 @@ proc lnasize::stage1::output {design corner_data f maker} {
     dict set design ld1 [{*}$maker ld1 $ld]
     dict set design feed_resistance [feed_resistance $ld]
     return $design
+}
+
+# One step of a drain's conjugate match into load: the output block that
+# gives the drain the conductance that the device and the tank's loss
+# present (gd + gtank), and the tank inductance that resonates what is
+# left. Returns the block's capacitance and the next inductance.
+proc lnasize::stage1::conjugate {gd bd gtank btank load w ld device spiral} {
+    set target [expr {min($gd + $gtank, 0.0195)}]
+    set c [expr {sqrt($target / ($load - $load * $load * $target)) / $w}]
+    set bload [expr {$w * $c / (1.0 + $w * $w * $c * $c * $load * $load)}]
+    set inverse [expr {$bd + $bload + $btank + 1.0 / ($w * $ld)}]
+    if {$inverse <= 0} {
+        error "the drain of $device is inductive at the band centre, so $spiral cannot tune it"
+    }
+    list $c [expr {1.0 / ($w * $inverse)}]
 }
 
 # The feed resistor damps the series resonance of Ld1 with the tank's
