@@ -16,21 +16,17 @@ proc lnasize::parallel::jobs {} {
         set jobs 1
         catch {
             set handle [open /proc/cpuinfo]
-            set jobs [max 1 [regexp -all -line {^processor\s*:} [read $handle]]]
+            set jobs [expr {max(1, [regexp -all -line {^processor\s*:} [read $handle]])}]
             close $handle
         }
     }
     return $jobs
 }
 
-proc lnasize::parallel::max {a b} {
-    expr {$a > $b ? $a : $b}
-}
-
 # The results of command with each of arguments appended, each run in a
 # child tclsh of its own in folder, in the order of arguments, or in this
-# process when there is one job at a time. A child
-# that fails stops the whole with its message. The result comes back as
+# process when there is one job at a time. A child that fails stops the
+# whole with its message. The result comes back as
 # the child's string of it, which a double survives unchanged.
 proc lnasize::parallel::map {folder command arguments} {
     # one job at a time runs in this process, where a test may stand a
