@@ -1,7 +1,6 @@
 namespace eval lnasize::amplifier {
     namespace import ::lnasize::complex::*
     variable pi [expr {acos(-1)}]
-    variable kinds {dualcs cascode}
     variable cells {dualcs lna_sky130 cascode lna_sky130_cascode}
     # stage 2's share of the later stages' fingers, for the scan of the split
     variable splits {0.4 0.5 0.6}
