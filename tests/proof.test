@@ -93,7 +93,7 @@ test proof-prove-2 {the figure that prove prints is the bench's own} -body {
     expr {abs($printed - [dict get $values s11_max_db]) < 1e-3}
 } -result 1
 
-cleanupTests
+
 
 test proof-amplifier-1 {the amplifier's rows are the locked ones that one run judges and the project's own} -body {
     lmap row [lnasize::proof::amplifier_rows $kit] {dict get $row name}
@@ -133,3 +133,9 @@ proc compared {noise} {
 test proof-amplifier-2 {the comparison says which amplifier has the lower NF and by how much, in either order} -body {
     list [compared {dualcs-tt 3.90 cascode-tt 4.15}] [compared {dualcs-tt 4.15 cascode-tt 3.90}]
 } -result {{{the dual-CS amplifier beats the reference by 0.250 dB} {the dual-CS amplifier beats the reference by 0.250 dB}} {{the dual-CS amplifier loses to the reference by 0.250 dB} {the dual-CS amplifier loses to the reference by 0.250 dB}}}
+
+test proof-value-1 {a list of corners reads, and an empty item in a list or an inline table stops} -body {
+    list [lnasize::proof::value {["tt", "slow_hot"]} here] \
+        [catch {lnasize::proof::value {[0.9, , 1.1]} here}] [catch {lnasize::proof::value {{ibias_scale = [0.9,,1.1]}} here}]
+} -result {{tt slow_hot} 1 1}
+cleanupTests

@@ -39,13 +39,16 @@ proc lnasize::proof::value {text where} {
 # The quoted strings and numbers of a list's inside, split at commas.
 proc lnasize::proof::items {inside text where} {
     set list {}
+    if {[string trim $inside] eq ""} {
+        return $list
+    }
     foreach item [split $inside ,] {
         set item [string trim $item]
         if {[regexp {^"([^"]*)"$} $item -> inner]} {
             lappend list $inner
         } elseif {[regexp "^$lnasize::spice::number\$" $item]} {
             lappend list $item
-        } elseif {$item ne ""} {
+        } else {
             error "$where: cannot read '$item' in '$text'"
         }
     }
