@@ -274,8 +274,9 @@ changed plan alone, with short ngspice runs on the kit's tt, ss and ff models.
      - ``wide-copies-1`` to ``-6``, ``wide-ngspice-1`` and ``-2``,
        ``wide-signoff-1`` and ``-2``, ``wide-layout-1`` to ``-5``.
    * - B5
-     - The plan's numbers: the bin step between 4.9 and 5.0 um fingers, the
-       budget table's sum, and two figures for the plain mirror's slow_hot NF.
+     - The plan erred in the bin step between 4.9 and 5.0 um fingers and in
+       the budget table's sum, and gave two figures for the plain mirror's
+       slow_hot NF.
      - low
      - The plan was corrected, and the replica uses M1's own 5 um finger.
      - none needed
@@ -499,3 +500,25 @@ mirror, feeding a cascoded replica held by a second loop.
      - low
      - The documents take the excess from the written netlist.
      - the report's current lines
+
+Findings on the datasheet
+-------------------------
+
+This finding came from ngspice runs on the committed dual-CS amplifier after it
+was sized, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The datasheet did not say that ``vss`` grounds the source and load, or
+       that mismatch at fast_cold can exceed the 8 % reserve (D7).
+     - low
+     - doc/lna_sky130.rst says both.
+     - uncommitted sp and op runs at fast_cold

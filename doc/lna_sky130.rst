@@ -41,15 +41,15 @@ shield, or stacked over met4) with the best Q at slow_hot.
 Ports
 -----
 
-=======  =========  =============================================================
+=======  =========  ==============================================================
 Port     Direction  Function
-=======  =========  =============================================================
+=======  =========  ==============================================================
 in       input      RF input, 50 ohm, AC-coupled inside the block
 out      output     RF output into 50 ohm, AC-coupled inside the block
 vdd      supply     1.8 V, 1.62 to 1.98 V
-vss      ground     ground and substrate
+vss      ground     ground and substrate, and the ground of the RF source and load
 ibias    input      100 uA reference current, sunk by the replica at 0.8 of vdd
-=======  =========  =============================================================
+=======  =========  ==============================================================
 
 Bias
 ----
@@ -63,7 +63,7 @@ near ``vdd`` less M4's gate-source voltage, and the same gate voltage gives it
 a spread of 1.033 over the corners with an ideal loop
 (``studies/bias/stage3.sh``). This departs from issue 10, which asked for a
 replica of its own for stage 2 and a cascoded replica held by a loop for
-stage 3. The design review's D1 shows why: a copy of the reference for a
+stage 3. The design review's D1 shows why. A copy of the reference for a
 second replica, made by a finger at stage 1's gate voltage into a pMOS mirror,
 spread stage 3's current by 1.31.
 
@@ -145,29 +145,35 @@ the kit's models at each corner. S11 and S22 are the worst over the band, gain t
 each is the worse of the reference at 0.9 and 1.1 times nominal. Power is the
 most, at 1.1. mu is the least from 0.1 to 20 GHz.
 
-=========  ==========  =========  ===========  =========  =========  ========
-lna_sky130 S11 (dB)    Gain (dB)  NF (dB)      S22 (dB)   Power      mu
-                                                          (mW)
-=========  ==========  =========  ===========  =========  =========  ========
-tt         -19.88      26.13      3.00         -12.47     9.47       1.099
-slow_hot   -18.46      20.49      4.68         -13.67     8.24       1.079
-fast_cold  -12.18      31.86      1.75         -6.54      10.76      1.125
-=========  ==========  =========  ===========  =========  =========  ========
+Every figure is taken with ``vss`` as the ground of the source and load. An
+inductance between ``vss`` and that ground, such as a package's ground wire, is not
+tolerated, because at fast_cold it turns S11 over -10 dB and mu under 1.
 
-=================  ==========  =========  ===========  =========  =========  ========
-lna_sky130_cascode S11 (dB)    Gain (dB)  NF (dB)      S22 (dB)   Power      mu
-                                                                  (mW)
-=================  ==========  =========  ===========  =========  =========  ========
-tt                 -23.61      43.00      2.93         -12.60     9.46       1.100
-slow_hot           -22.29      36.15      4.51         -12.52     8.48       1.080
-fast_cold          -25.89      52.92      1.59         -7.82      10.42       1.125
-=================  ==========  =========  ===========  =========  =========  ========
+==========  ==========  =========  ===========  =========  =========  ========
+lna_sky130  S11 (dB)    Gain (dB)  NF (dB)      S22 (dB)   Power      mu
+                                                           (mW)
+==========  ==========  =========  ===========  =========  =========  ========
+tt          -19.88      26.13      3.00         -12.47     9.47       1.099
+slow_hot    -18.46      20.49      4.68         -13.67     8.24       1.079
+fast_cold   -12.18      31.86      1.75         -6.54      10.76      1.125
+==========  ==========  =========  ===========  =========  =========  ========
+
+==================  ==========  =========  ===========  =========  =========  ========
+lna_sky130_cascode  S11 (dB)    Gain (dB)  NF (dB)      S22 (dB)   Power      mu
+                                                                   (mW)
+==================  ==========  =========  ===========  =========  =========  ========
+tt                  -23.61      43.00      2.93         -12.60     9.46       1.100
+slow_hot            -22.29      36.15      4.51         -12.52     8.48       1.080
+fast_cold           -25.89      52.92      1.59         -7.82      10.42       1.125
+==================  ==========  =========  ===========  =========  =========  ========
 
 Every locked row of ``lna_sky130`` holds on its schematic but ``nf`` at slow_hot,
 4.68 dB with the reference at 0.9 and 4.44 dB at 1.1, and the stretch row ``s22``
 at fast_cold. The 30 mismatch samples at tt give a gain of 26.43 to 28.30 dB, an NF
-of 2.82 to 2.97 dB and a power of 8.16 to 9.70 mW. mu is set near 100 MHz by the
-1 kohm output shunt, where it tends to 1 / \|S22\|.
+of 2.82 to 2.97 dB and a power of 8.16 to 9.70 mW. The 8 % reserve of the sizing
+does not cover mismatch at fast_cold with the reference at 1.1, where some samples
+draw over 12 mW. mu is set near 100 MHz by the 1 kohm output shunt, where it tends
+to 1 / \|S22\|.
 
 Each stage's current in the dual-CS amplifier, from the op bench of the same run,
 is given below in mA at 0.9 and 1.1 times the reference. It spreads over the
@@ -195,13 +201,13 @@ there, from ``lnasize prove`` in the same run, in dB.
 Corner      Reference  lna_sky130             lna_sky130_cascode
                        (predicted, ngspice)   (predicted, ngspice)
 ==========  =========  =====================  =====================
-tt         0.9        2.904, 2.984           2.748, 2.883
-tt         1.0        2.827, 2.902           2.673, 2.786
-tt         1.1        2.765, 2.835           2.612, 2.709
-slow_hot   0.9        4.658, 4.666           4.203, 4.439
-slow_hot   1.1        4.418, 4.427           3.984, 4.164
-fast_cold  0.9        1.614, 1.732           1.524, 1.573
-fast_cold  1.1        1.539, 1.644           1.453, 1.479
+tt          0.9        2.904, 2.984           2.748, 2.883
+tt          1.0        2.827, 2.902           2.673, 2.786
+tt          1.1        2.765, 2.835           2.612, 2.709
+slow_hot    0.9        4.658, 4.666           4.203, 4.439
+slow_hot    1.1        4.418, 4.427           3.984, 4.164
+fast_cold   0.9        1.614, 1.732           1.524, 1.573
+fast_cold   1.1        1.539, 1.644           1.453, 1.479
 ==========  =========  =====================  =====================
 
 The prediction lies within 0.12 dB of ngspice for the dual-CS amplifier and within
