@@ -521,4 +521,4 @@ was sized, not from a review.
        that mismatch at fast_cold can exceed the 8 % reserve (D7).
      - low
      - doc/lna_sky130.rst says both.
-     - uncommitted sp and op runs at fast_cold
+     - the sp and op runs at fast_cold in the message of commit 446b302
